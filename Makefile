@@ -1,0 +1,49 @@
+# HOIRO build and simulation
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CONFIG := signoff/hoiro.toml
+LEAVES := hoiro_divider hoiro_v2i hoiro_trimres hoiro_mirror hoiro_caps hoiro_comparator hoiro_logic
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+BENCHES := trim drift supply mismatch jitter startup current trimmed fullrange loop
+CORNERS := tt ss_cold ff_hot
+BENCH ?= trim
+CORNER ?= tt
+PYTHON ?= python3
+
+.PHONY: all netlist sim main test signoff clean kit
+
+all: netlist
+
+kit:
+	@test -f $(XSCHEMRC) || { echo "error: no $(PDK) kit under $(PDK_ROOT) (missing $(XSCHEMRC))" >&2; exit 2; }
+
+netlist: kit $(NETLISTS)
+
+# Netlist one leaf into a temporary folder, then move it, so a failed run leaves nothing behind.
+build/xschem/%.spice: xschem/%.sch | kit
+	@mkdir -p build/xschem $(HOME)/.xschem
+	@rm -rf build/xschem/$*.tmp && mkdir -p build/xschem/$*.tmp
+	@echo "netlisting $*"
+	@xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem/$*.tmp $< > build/xschem/$*.log 2>&1 \
+	  || { cat build/xschem/$*.log; rm -rf build/xschem/$*.tmp; exit 1; }
+	@test -s build/xschem/$*.tmp/$*.spice || { echo "error: xschem wrote no netlist for $*" >&2; rm -rf build/xschem/$*.tmp; exit 1; }
+	@mv build/xschem/$*.tmp/$*.spice $@ && rm -rf build/xschem/$*.tmp
+
+sim: netlist
+	@case " $(BENCHES) " in *" $(BENCH) "*) ;; *) echo "error: unknown bench '$(BENCH)'; benches: $(BENCHES)" >&2; exit 2;; esac
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "error: unknown corner '$(CORNER)'; corners: $(CORNERS)" >&2; exit 2;; esac
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+main: netlist
+	signoff sim $(CONFIG) trimmed --corner tt
+
+test: netlist
+	PYTHONPATH=python $(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""HOIRO measurement and trim tools."""
