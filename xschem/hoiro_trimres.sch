@@ -63,21 +63,21 @@ C {ipin.sym} -200 -560 0 0 {name=p6 lab=t3 sim_pinnumber=6}
 C {ipin.sym} -200 -520 0 0 {name=p7 lab=t4 sim_pinnumber=7}
 C {ipin.sym} -200 -480 0 0 {name=p8 lab=t5 sim_pinnumber=8}
 C {ipin.sym} -200 -440 0 0 {name=p9 lab=t6 sim_pinnumber=9}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=Rs6 W=1 L=22.2 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 360 0 0 0 {name=Mw6 L=0.15 W=2.1 nf=1 mult=1 ad=0.609 pd=4.78 as=0.609 ps=4.78 nrd=0.1381 nrs=0.1381 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 720 0 0 0 {name=Rs5 W=1 L=10.54 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 0 0 0 {name=Mw5 L=0.15 W=4.2 nf=1 mult=1 ad=1.218 pd=8.98 as=1.218 ps=8.98 nrd=0.06905 nrs=0.06905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 1440 0 0 0 {name=Rs4 W=1 L=4.938 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=Mw4 L=0.15 W=8.4 nf=1 mult=1 ad=2.436 pd=17.38 as=2.436 ps=17.38 nrd=0.03452 nrs=0.03452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 360 220 0 0 {name=Rs3 W=1 L=1.759 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 720 220 0 0 {name=Mw3 L=0.15 W=16.8 nf=2 mult=1 ad=2.436 pd=17.38 as=4.872 ps=34.76 nrd=0.01726 nrs=0.01726 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_generic_po.sym} 1080 220 0 0 {name=Rs2 W=1 L=9.32 model=res_generic_po spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 220 0 0 {name=Mw2 L=0.15 W=33.6 nf=4 mult=1 ad=4.872 pd=34.76 as=7.308 ps=52.14 nrd=0.008631 nrs=0.008631 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_generic_po.sym} 0 440 0 0 {name=Rs1 W=1 L=4.66 model=res_generic_po spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 360 440 0 0 {name=Mw1 L=0.15 W=67 nf=8 mult=1 ad=9.715 pd=69.32 as=12.14 ps=86.65 nrd=0.004328 nrs=0.004328 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_generic_po.sym} 720 440 0 0 {name=Rs0 W=1 L=2.33 model=res_generic_po spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 440 0 0 {name=Mw0 L=0.15 W=134 nf=16 mult=1 ad=19.43 pd=138.6 as=21.86 ps=156 nrd=0.002164 nrs=0.002164 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 1440 440 0 0 {name=Rfix W=1 L=115.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=Rs6 W=1 L=21.515 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 360 0 0 0 {name=Mw6 L=0.15 W=2.17 nf=1 mult=1 ad=0.6293 pd=4.92 as=0.6293 ps=4.92 nrd=0.1336 nrs=0.1336 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 720 0 0 0 {name=Rs5 W=1 L=10.175 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 0 0 0 {name=Mw5 L=0.15 W=4.34 nf=2 mult=1 ad=0.6293 pd=4.92 as=1.259 ps=9.84 nrd=0.06682 nrs=0.06682 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1440 0 0 0 {name=Rs4 W=1 L=4.504 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=Mw4 L=0.15 W=8.68 nf=4 mult=1 ad=1.259 pd=9.84 as=1.888 ps=14.76 nrd=0.03341 nrs=0.03341 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 360 220 0 0 {name=Rs3 W=1 L=1.668 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 720 220 0 0 {name=Mw3 L=0.15 W=17.36 nf=8 mult=1 ad=2.517 pd=19.68 as=3.146 ps=24.6 nrd=0.01671 nrs=0.01671 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_generic_po.sym} 1080 220 0 0 {name=Rs2 W=1 L=9.033 model=res_generic_po spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 220 0 0 {name=Mw2 L=0.15 W=34.72 nf=16 mult=1 ad=5.034 pd=39.36 as=5.664 ps=44.28 nrd=0.008353 nrs=0.008353 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_generic_po.sym} 0 440 0 0 {name=Rs1 W=1 L=4.516 model=res_generic_po spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 360 440 0 0 {name=Mw1 L=0.15 W=69.44 nf=32 mult=1 ad=10.07 pd=78.72 as=10.7 ps=83.64 nrd=0.004176 nrs=0.004176 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_generic_po.sym} 720 440 0 0 {name=Rs0 W=1 L=2.258 model=res_generic_po spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 440 0 0 {name=Mw0 L=0.15 W=138.9 nf=64 mult=1 ad=20.14 pd=157.5 as=20.77 ps=162.4 nrd=0.002088 nrs=0.002088 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1440 440 0 0 {name=Rfix W=1 L=96.30 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 50 1 0 {name=l1 sig_type=std_logic lab=r1}
 C {lab_pin.sym} 0 -50 3 0 {name=l2 sig_type=std_logic lab=top}
 C {lab_pin.sym} -40 0 0 0 {name=l3 sig_type=std_logic lab=vss}
@@ -127,13 +127,13 @@ C {lab_pin.sym} 1120 440 2 0 {name=l46 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1440 490 1 0 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1440 390 3 0 {name=l48 sig_type=std_logic lab=r7}
 C {lab_pin.sym} 1400 440 0 0 {name=l49 sig_type=std_logic lab=vss}
-T {64 r, r = 119 ohm} -60 60 0 0 0.2 0.2 {}
+T {64 r, r = 115.3 ohm} -60 60 0 0 0.2 0.2 {}
 T {Ron near 0.05 of its segment} 300 60 0 0 0.2 0.2 {}
 T {32 r} 660 60 0 0 0.2 0.2 {}
-T {switches scale with segment so carries cancel} 1020 60 0 0 0.2 0.2 {}
+T {equal fingers, so Ron scales with the segment} 1020 60 0 0 0.2 0.2 {}
 T {16 r} 1380 60 0 0 0.2 0.2 {}
 T {8 r, head included} 300 280 0 0 0.2 0.2 {}
 T {4 r, too short for res_high_po} 1020 280 0 0 0.2 0.2 {}
 T {2 r} -60 500 0 0 0.2 0.2 {}
 T {1 r} 660 500 0 0 0.2 0.2 {}
-T {320 r, b - 127 = 320} 1380 500 0 0 0.2 0.2 {}
+T {275 r, b - 127 = 275} 1380 500 0 0 0.2 0.2 {}

@@ -65,8 +65,8 @@ C {sky130_fd_pr/pfet_01v8.sym} 1080 0 0 0 {name=Mbpu L=0.5 W=1 nf=1 mult=1 ad=0.
 C {sky130_fd_pr/pfet_01v8.sym} 1440 0 0 0 {name=Mtail L=2 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=Min1 L=4 W=40 nf=4 mult=1 ad=5.8 pd=41.16 as=8.7 ps=61.74 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 360 220 0 0 {name=Min2 L=4 W=40 nf=4 mult=1 ad=5.8 pd=41.16 as=8.7 ps=61.74 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 720 220 0 0 {name=Mld1 L=4 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 220 0 0 {name=Mld2 L=4 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 220 0 0 {name=Mld1 L=16 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 220 0 0 {name=Mld2 L=16 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 220 0 0 {name=Ccc model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=Mgpd L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 360 440 0 0 {name=Mfol L=1 W=20 nf=2 mult=1 ad=2.9 pd=20.58 as=5.8 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -122,7 +122,7 @@ T {holds the tail off while disabled} 1020 60 0 0 0.2 0.2 {}
 T {2 uA tail} 1380 60 0 0 0.2 0.2 {}
 T {large pair, offset under 0.5 mV sigma} -60 280 0 0 0.2 0.2 {}
 T {sense is joined to rs at the trim resistor} 300 280 0 0 0.2 0.2 {}
-T {long load, low offset} 660 280 0 0 0.2 0.2 {}
+T {long load, low gm and flicker noise} 660 280 0 0 0.2 0.2 {}
 T {1 pF dominant pole, about 5 MHz unity gain} 1380 280 0 0 0.2 0.2 {}
 T {follower off while disabled} -60 500 0 0 0.2 0.2 {}
 T {follower, weak inversion keeps vgs low} 300 500 0 0 0.2 0.2 {}

@@ -9,7 +9,8 @@ import numpy as np
 
 from .waveform import MeasureError, check_alternation, crossings, read, settled_frequency
 
-SETTLED = 2e-4
+SETTLED = 5e-4
+ENABLE = 20e-9
 
 
 def oscillator(path, level):
@@ -40,7 +41,101 @@ def supply(folder, vdd):
     print(f"max_shift_pct = {worst_deviation(found.values(), found['180']):.4f}")
 
 
-BENCHES = {"supply": supply}
+def trim(folder, vdd):
+    level = vdd / 2
+    found = {setting: oscillator(folder / f"osc_code{setting}.txt", level) for setting in (0, 63, 64, 127)}
+    codes, (current, threshold) = read(folder / "sweep.txt", 2)
+    if len(codes) != 128 or np.any(np.abs(codes - np.arange(128)) > 1e-6):
+        raise MeasureError("sweep.txt does not hold codes 0 to 127 in order")
+    if np.any(current <= 0) or np.any(threshold <= 0):
+        raise MeasureError("the reference sweep has a current or threshold that is not positive")
+    steps = sweep_steps(current / threshold)
+    carry = (found[64] / found[63] - 1) * 100
+    worst = int(np.argmax(np.abs(steps)))
+    print(f"f_code0_mhz = {found[0] / 1e6:.6f}")
+    print(f"f_code63_mhz = {found[63] / 1e6:.6f}")
+    print(f"f_code64_mhz = {found[64] / 1e6:.6f}")
+    print(f"f_code127_mhz = {found[127] / 1e6:.6f}")
+    print(f"carry_step_pct = {carry:.4f}")
+    print(f"sweep_min_step_pct = {np.min(steps):.4f}")
+    print(f"sweep_max_step_pct = {np.max(steps):.4f}")
+    print(f"sweep_worst_code = {worst}")
+    print(f"max_step_pct = {max(np.max(np.abs(steps)), abs(carry)):.4f}")
+
+
+def sweep_steps(scale):
+    """Steps in percent between adjacent codes of a quantity that the frequency follows."""
+    return (scale[1:] / scale[:-1] - 1) * 100
+
+
+def drift(folder, vdd):
+    found = {}
+    for celsius in (-40, 27, 125):
+        found[celsius] = oscillator(folder / f"osc_t{celsius}.txt", vdd / 2)
+        print(f"f_{'m40' if celsius < 0 else celsius}c_mhz = {found[celsius] / 1e6:.6f}")
+    print(f"max_drift_pct = {worst_deviation(found.values(), found[27]):.4f}")
+
+
+def first_period(time, clock, level, enable, tolerance=0.01):
+    """End of the first period, counted from enable, after which every period lies within tolerance of the settled one."""
+    rises = crossings(time, clock, level, "rise")
+    spans = np.diff(rises)
+    if len(spans) < 3:
+        raise MeasureError(f"only {len(spans)} full periods")
+    settled = spans[-1]
+    if abs(spans[-2] / settled - 1) > SETTLED:
+        raise MeasureError("the oscillator has not settled by the end of the run")
+    inside = np.abs(spans / settled - 1) <= tolerance
+    outside = np.where(~inside)[0]
+    first = 0 if len(outside) == 0 else outside[-1] + 1
+    return rises[first + 1] - enable
+
+
+def startup(folder, vdd):
+    time, (clock, reset1, reset2) = read(folder / "osc_start.txt", 3)
+    check_alternation(time, clock, reset1, reset2, vdd / 2)
+    print(f"first_period_us = {first_period(time, clock, vdd / 2, ENABLE) * 1e6:.4f}")
+
+
+def average_current(time, clock, supply, level, count=2):
+    """Mean current drawn from the supply over the last `count` full periods."""
+    rises = crossings(time, clock, level, "rise")
+    if len(rises) < count + 1:
+        raise MeasureError(f"only {len(rises) - 1} full periods")
+    start, stop = rises[-1 - count], rises[-1]
+    inside = (time >= start) & (time <= stop)
+    charge = np.trapezoid(np.interp(np.r_[start, time[inside], stop], time, supply), np.r_[start, time[inside], stop])
+    return -charge / (stop - start)
+
+
+def current(folder, vdd):
+    time, (clock, reset1, reset2, supply) = read(folder / "osc_current.txt", 4)
+    check_alternation(time, clock, reset1, reset2, vdd / 2)
+    print(f"idd_ua = {average_current(time, clock, supply, vdd / 2) * 1e6:.4f}")
+
+
+def supply_ends(folder, vdd):
+    worst = []
+    for setting in (0, 127):
+        found = {label: oscillator(folder / f"osc_c{setting}_v{label}.txt", int(label) / 200) for label in ("162", "180", "198")}
+        shift = worst_deviation(found.values(), found["180"])
+        print(f"shift_code{setting}_pct = {shift:.4f}")
+        worst.append(shift)
+    print(f"max_shift_pct = {max(worst):.4f}")
+
+
+def drift_ends(folder, vdd):
+    worst = []
+    for setting in (0, 127):
+        found = {celsius: oscillator(folder / f"osc_c{setting}_t{celsius}.txt", vdd / 2) for celsius in (-40, 27, 125)}
+        drift = worst_deviation(found.values(), found[27])
+        print(f"drift_code{setting}_pct = {drift:.4f}")
+        worst.append(drift)
+    print(f"max_drift_pct = {max(worst):.4f}")
+
+
+BENCHES = {"supply": supply, "trim": trim, "drift": drift, "startup": startup, "current": current,
+           "supply_ends": supply_ends, "drift_ends": drift_ends}
 
 
 def main(argv=None):

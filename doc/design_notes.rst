@@ -1,0 +1,73 @@
+Design notes
+============
+
+These notes record each failure met while the first cut was built, with its cause and fix.
+Figures name the bench and corner that gave them. Runs were made with ``signoff sim`` on the
+schematic netlists.
+
+Diffusion resistor breaks the divider
+-------------------------------------
+
+The first divider used res_generic_pd below vi, as planned. At 1 uA the DC operating point
+put vi at 0.101 V where 0.077 V was expected, and every res_generic_pd segment read about
+three times its value. A single res_generic_pd between two sources showed why: the currents
+at its two ends differed by 0.19 uA while the well supplied 7 pA. The kit's parasitic
+diode model of that resistor carries a series resistance scaled by an area factor of 1e12,
+so ngspice loses about 1 uA of precision in Kirchhoff's current law. res_generic_nd, whose
+diode model differs, balances to 1e-13 A. The divider now uses res_generic_nd below vi.
+Its coefficient (+1422 ppm/K) changes the share of res_high_po that nulls the first order
+from 0.69 to 0.57.
+
+Comparator delay moves with supply
+----------------------------------
+
+The first comparator had a plain mirror load. Its preamplifier output crawled from one rail
+to the trip point on a 0.6 mV/ns ramp, and the delay of both edges together (2 td) was
+34, 30 and 27.5 ns at 1.62, 1.8 and 1.98 V (whole oscillator at tt, code 64). The frequency
+then moved by -0.45% and +0.34% across the supply. The delay scaled as 1/vdd, which shows
+a fixed overdrive on a slope that follows vdd. A 150 kohm clamp between the two load nodes
+keeps the preamplifier near its trip point, and a small cascode on the gain stage's load
+lightens its output. The supply shift at tt is now 0.36% (supply bench, tt).
+
+False double toggles with a fixed time step
+-------------------------------------------
+
+With ``.tran 1n 8u`` and ngspice's default tolerances, some runs showed half periods of
+2 ns and 508 ns. The same circuit with a 0.2 ns maximum step was clean. Runs with
+reltol=1e-4 and trtol=1 and no maximum step were clean too, agreed with the 0.2 ns runs
+within 0.01%, and took 19 s where the 0.2 ns runs took 49 s. Every bench now uses
+reltol=1e-4 and trtol=1 and leaves the step to ngspice.
+
+Slow start of the reference mirror
+----------------------------------
+
+The first mirror used 32/2 um devices and a 128/2 um comparator tail. The follower's
+2.2 uA had to discharge about 5 pF of gate on pbias, so the first ramp began 2 us after
+enable and the first good period ended near 4.6 us at tt. The mirror unit is now 16/1 um
+and the tail 64/1 um. The start-up figure is 3.2 us at tt (startup bench).
+
+Junction leakage of the divider at 125 C
+----------------------------------------
+
+With a 1 uA divider of 1 um wide res_generic_nd, the drift bench at tt gave -0.82% at
+-40 C and -3.77% at 125 C. A DC run of the reference path showed that the tap ratio rose
+by only 2.2% at 125 C where the resistor coefficients predict 4.4%. A lone res_generic_nd
+of 759 um lost 1.3% of its current to the substrate at 125 C. The divider now runs at
+2 uA, its res_generic_nd is 0.42 um wide (a fifth of the junction area for the same
+resistance), and the share of res_high_po was set to 0.615 by a minimax calculation that
+includes the second-order coefficients. The drift bench at tt gives -1.13% and -1.69%.
+
+Slip in a trim segment
+----------------------
+
+The trim bench's DC sweep at tt showed a step of 0.955% at code 111 and steps near 0% at
+codes 63 and 95. The 16 r segment had been drawn 4.384 um long, which is the length for a
+larger value, where 3.883 um gives 16 r with its head. The segment was corrected.
+
+DC sweep with the whole oscillator in the deck
+----------------------------------------------
+
+The first trim deck swept all 128 codes with a DC analysis while the whole oscillator sat
+in the same deck. Every point needed gmin stepping, because the disabled comparator has
+floating nodes, and the sweep had not finished after three minutes. The sweep now runs the
+reference path alone in its own deck (benches/trim_sweep.sp).

@@ -1,0 +1,212 @@
+"""Period jitter estimate from the .noise runs of the jitter bench
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the
+period jitter is estimated from three .noise spectra at the oscillator's operating point.
+Densities are one-sided, as ngspice writes them. C = 4.1 pF is the 4 pF MIM capacitor and
+the ramp node's share.
+
+    s = I / C,  T/2 = C vth / I,  fosc = 1 / T
+
+A voltage error v at the trip moves the end of a half period by v / s.
+
+    comparator  sigma_v^2 = integral from fosc/2 of Sin(f) |A(f) / A0|^2 df
+                (Sin input-referred, A the first-stage gain, A0 = |A(fosc/2)|)
+    threshold   sigma_v^2 = integral of Sth(f) df
+    current     sigma_q^2 = integral of Si(f) (sin(pi f T/2) / (pi f))^2 df,  sigma_v = sigma_q / C
+
+The input swap cancels the comparator's noise below fosc/2, and the rest is independent in
+the two halves, so its period term is sqrt(2) sigma_t. The threshold and the current are
+shared by both halves: the part of each below fosc/2 (l) adds coherently and the rest (h)
+as independent terms, sqrt((2 l)^2 + 2 h^2). The period jitter is the root sum of squares
+of the three terms.
+"""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .waveform import MeasureError, read
+
+CAPACITANCE = 4.1e-12
+GRID_PER_DECADE = 400
+WINDOW_STEPS = 32
+WINDOW_CYCLES = 200
+
+
+def spectrum(path, columns):
+    """Frequency and the densities of one wrdata noise file."""
+    frequency, densities = read(path, columns)
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError(f"{path}: frequencies are not positive and rising")
+    for density in densities:
+        if np.any(density <= 0):
+            raise MeasureError(f"{path}: a noise density is not positive")
+    return frequency, densities
+
+
+def operating_point(path):
+    """Named values of the operating point file, each positive."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such operating point file")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            name, value = words
+            value = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a name and a number: {line[:60]!r}") from None
+        if not math.isfinite(value) or value <= 0:
+            raise MeasureError(f"{path}:{number}: not a positive value: {line[:60]!r}")
+        values[name] = value
+    for name in ("vth", "current"):
+        if name not in values:
+            raise MeasureError(f"{path}: no {name}")
+    return values
+
+
+def power_on(grid, frequency, density):
+    """Density squared on the grid, interpolated in log-log between the spectrum's points."""
+    logs = np.interp(np.log(grid), np.log(frequency), np.log(density))
+    return np.exp(2 * logs)
+
+
+def log_grid(low, high):
+    count = max(2, int(math.ceil(GRID_PER_DECADE * math.log10(high / low))) + 1)
+    return np.geomspace(low, high, count)
+
+
+def check_band(frequency, low, high, what):
+    if not low < high:
+        raise MeasureError(f"{what}: empty band {low:.4g} to {high:.4g} Hz")
+    inside = np.count_nonzero((frequency >= low) & (frequency <= high))
+    if inside < 2:
+        raise MeasureError(f"{what}: {inside} spectrum points between {low:.4g} and {high:.4g} Hz")
+    if low < frequency[0] or high > frequency[-1]:
+        raise MeasureError(f"{what}: band {low:.4g} to {high:.4g} Hz leaves the spectrum")
+
+
+def band_power(frequency, density, low, high, what="spectrum"):
+    """Integral of the density squared from low to high."""
+    check_band(frequency, low, high, what)
+    grid = log_grid(low, high)
+    return np.trapezoid(power_on(grid, frequency, density), grid)
+
+
+def window_power(frequency, density, window, low, high, what="spectrum"):
+    """Integral of the density squared through a rectangular window of `window` seconds.
+
+    The kernel (sin(pi f w) / (pi f))^2 is sampled 32 times a cycle up to 200 cycles, and
+    replaced by its mean 1 / (2 (pi f)^2) above, so the grid stays a few thousand points.
+    """
+    check_band(frequency, low, high, what)
+    if window <= 0:
+        raise MeasureError(f"{what}: window of {window:.4g} s")
+    edge = min(high, WINDOW_CYCLES / window)
+    grid = log_grid(low, high)
+    if edge > low:
+        grid = np.union1d(grid, np.arange(low, edge, 1 / (WINDOW_STEPS * window)))
+    kernel = np.where(
+        grid <= edge,
+        (np.sin(np.pi * grid * window) / (np.pi * grid)) ** 2,
+        0.5 / (np.pi * grid) ** 2,
+    )
+    return np.trapezoid(power_on(grid, frequency, density) * kernel, grid)
+
+
+def shared(low, high):
+    """Period term of an error shared by both half periods, from its low and high parts."""
+    return math.sqrt((2 * low) ** 2 + 2 * high**2)
+
+
+def independent(half):
+    """Period term of an error that is independent in each half period."""
+    return math.sqrt(2) * half
+
+
+def total(terms):
+    return math.sqrt(sum(term**2 for term in terms.values()))
+
+
+def largest(terms):
+    """Name of the largest term."""
+    return max(terms, key=terms.get)
+
+
+def estimate(folder):
+    """Figures of the period jitter estimate from the bench's files in `folder`."""
+    folder = Path(folder)
+
+    # derive the ramp and half period
+    point = operating_point(folder / "operating_point.txt")
+    current, threshold = point["current"], point["vth"]
+    slope = current / CAPACITANCE
+    half_period = CAPACITANCE * threshold / current
+    fosc = 1 / (2 * half_period)
+    split = fosc / 2
+
+    # integrate the comparator from fosc/2 up
+    frequency, (input_density, output_density) = spectrum(folder / "comparator_noise.txt", 2)
+    gain = output_density / input_density
+    reference = np.interp(math.log(split), np.log(frequency), gain)
+    if reference <= 1:
+        raise MeasureError(f"comparator gain {reference:.3g} at fosc/2, the first stage does not amplify")
+    top = frequency[-1]
+    comparator = math.sqrt(band_power(frequency, output_density, split, top, "comparator")) / reference
+    bandwidth = band_power(frequency, gain, split, top, "comparator gain") / reference**2
+
+    # split the threshold tap at fosc/2
+    frequency, (density,) = spectrum(folder / "vth_noise.txt", 1)
+    threshold_low = math.sqrt(band_power(frequency, density, frequency[0], split, "vth"))
+    threshold_high = math.sqrt(band_power(frequency, density, split, frequency[-1], "vth"))
+
+    # window the ramp current over a half period
+    frequency, (density,) = spectrum(folder / "current_noise.txt", 1)
+    charge_low = math.sqrt(window_power(frequency, density, half_period, frequency[0], split, "current"))
+    charge_high = math.sqrt(window_power(frequency, density, half_period, split, frequency[-1], "current"))
+
+    terms = {
+        "comparator": independent(comparator / slope),
+        "vth": shared(threshold_low / slope, threshold_high / slope),
+        "current": shared(charge_low / current, charge_high / current),
+    }
+    figures = {
+        "half_period_ns": half_period * 1e9,
+        "ramp_slope_v_per_us": slope * 1e-6,
+        "comparator_gain": reference,
+        "comparator_bandwidth_mhz": bandwidth * 1e-6,
+        "comparator_noise_uv": comparator * 1e6,
+        "vth_noise_uv": math.hypot(threshold_low, threshold_high) * 1e6,
+        "current_charge_fc": math.hypot(charge_low, charge_high) * 1e15,
+    }
+    for name, term in terms.items():
+        figures[f"jitter_{name}_ns"] = term * 1e9
+    figures["period_jitter_ns"] = total(terms) * 1e9
+    return figures, largest(terms)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="HOIRO period jitter, an estimate from .noise")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+    try:
+        figures, dominant = estimate(args.dir)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.5g}")
+    print("note: the period jitter is an estimate from .noise runs, since ngspice has no periodic noise analysis")
+    print(f"largest term: {dominant}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,166 @@
+"""Phase and gain margin of the voltage-to-current converter loop"""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .waveform import MeasureError
+
+CODES = (0, 127)
+MIN_DC_GAIN_DB = 20.0
+MAX_OFFSET_MV = 5.0
+
+
+def read_columns(path, vectors, complex_values=True):
+    """Rows of an ngspice wrdata file, as (scale, [vector...]), each vector complex or real."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    width = 3 if complex_values else 2
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a row of numbers: {line[:60]!r}") from None
+        if len(values) != width * vectors:
+            raise MeasureError(f"{path}:{number}: {len(values)} numbers, expected {width * vectors}")
+        if not all(map(math.isfinite, values)):
+            raise MeasureError(f"{path}:{number}: a value is not finite")
+        rows.append(values)
+    if not rows:
+        raise MeasureError(f"{path}: no rows")
+    data = np.array(rows)
+    scale = data[:, 0]
+    for index in range(1, vectors):
+        if not np.allclose(data[:, width * index], scale, rtol=1e-9, atol=0):
+            raise MeasureError(f"{path}: the vectors do not share one scale")
+    if complex_values:
+        return scale, [data[:, 3 * index + 1] + 1j * data[:, 3 * index + 2] for index in range(vectors)]
+    return scale, [data[:, 2 * index + 1] for index in range(vectors)]
+
+
+def read_response(path):
+    """Frequency and the loop gain T = -v(rs)/v(sense) from one AC file."""
+    frequency, (rs, sense) = read_columns(path, 2)
+    if len(frequency) < 10:
+        raise MeasureError(f"{path}: only {len(frequency)} frequencies")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError(f"{path}: the frequencies are not positive and rising")
+    if np.any(sense == 0):
+        raise MeasureError(f"{path}: v(sense) is zero, so the test signal did not reach the loop")
+    return frequency, -rs / sense
+
+
+def read_operating_point(path):
+    """Operating point vi and rs in volts."""
+    _, (vi, rs, _) = read_columns(path, 3, complex_values=False)
+    return vi[0], rs[0]
+
+
+def crossing(y0, y1, level):
+    """Share of the way from sample 0 to sample 1 at which y reaches level."""
+    return (level - y0) / (y1 - y0) if y1 != y0 else 0.0
+
+
+def margins(frequency, gain, label="T"):
+    """Unity-gain frequency, phase margin and gain margin of the loop gain."""
+    magnitude = 20 * np.log10(np.abs(gain))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    figures = {"dc_gain_db": magnitude[0], "bound": False}
+
+    # check negative feedback and enough gain at the low end
+    if abs(phase[0]) > 45:
+        raise MeasureError(f"{label}: the phase at {frequency[0]:.3g} Hz is {phase[0]:.1f} deg, so the feedback is not negative")
+    if magnitude[0] < MIN_DC_GAIN_DB:
+        raise MeasureError(f"{label}: the loop gain at {frequency[0]:.3g} Hz is {magnitude[0]:.2f} dB, under {MIN_DC_GAIN_DB:g} dB")
+
+    # find the first unity-gain crossing
+    below = np.nonzero(magnitude < 0)[0]
+    if len(below) == 0:
+        raise MeasureError(f"{label}: the loop gain never falls to unity up to {frequency[-1]:.3g} Hz")
+    upper = below[0]
+    lower = upper - 1
+    share = crossing(magnitude[lower], magnitude[upper], 0.0)
+    log_unity = np.log10(frequency[lower]) + share * (np.log10(frequency[upper]) - np.log10(frequency[lower]))
+    phase_unity = phase[lower] + share * (phase[upper] - phase[lower])
+    figures["ugf_hz"] = 10**log_unity
+    figures["pm_deg"] = 180 + phase_unity
+
+    # find where the phase first reaches -180 deg above unity gain
+    log_frequency = np.concatenate([[log_unity], np.log10(frequency[upper:])])
+    magnitude_above = np.concatenate([[0.0], magnitude[upper:]])
+    phase_above = np.concatenate([[phase_unity], phase[upper:]])
+    reached = np.nonzero(phase_above <= -180)[0]
+    if len(reached) == 0:
+        figures["gm_db"] = -np.max(magnitude[upper:])
+        figures["bound"] = True
+        return figures
+    stop = reached[0]
+    if stop == 0:
+        figures["gm_db"] = 0.0
+        figures["f180_hz"] = figures["ugf_hz"]
+        return figures
+    share = crossing(phase_above[stop - 1], phase_above[stop], -180.0)
+    magnitude_180 = magnitude_above[stop - 1] + share * (magnitude_above[stop] - magnitude_above[stop - 1])
+    log_180 = log_frequency[stop - 1] + share * (log_frequency[stop] - log_frequency[stop - 1])
+    figures["gm_db"] = -magnitude_180
+    figures["f180_hz"] = 10**log_180
+    return figures
+
+
+def analyse(folder):
+    """Per-code figures and the worst margins over codes 0 and 127."""
+    folder = Path(folder)
+    found = {}
+    for code in CODES:
+        print(f"reading code {code}")
+
+        # check that the converter regulates
+        vi, rs = read_operating_point(folder / f"loop_op_code{code}.txt")
+        offset_mv = (rs - vi) * 1000
+        print(f"vi_code{code}_mv = {vi * 1000:.4f}")
+        print(f"offset_code{code}_mv = {offset_mv:.4f}")
+        if abs(offset_mv) > MAX_OFFSET_MV:
+            raise MeasureError(f"code {code}: rs is {offset_mv:.2f} mV from vi, so the converter does not regulate")
+
+        # measure the loop gain
+        frequency, gain = read_response(folder / f"loop_code{code}.txt")
+        figures = margins(frequency, gain, f"code {code}")
+        print(f"dc_gain_code{code}_db = {figures['dc_gain_db']:.3f}")
+        print(f"ugf_code{code}_mhz = {figures['ugf_hz'] / 1e6:.5f}")
+        print(f"pm_code{code}_deg = {figures['pm_deg']:.3f}")
+        print(f"gm_code{code}_db = {figures['gm_db']:.3f}")
+        if figures["bound"]:
+            print(f"note: at code {code} the phase never reaches -180 deg up to {frequency[-1] / 1e9:.3g} GHz, "
+                  f"so gm_code{code}_db is a lower bound, the least -20 log10 |T| above the unity-gain frequency")
+        else:
+            print(f"f180_code{code}_mhz = {figures['f180_hz'] / 1e6:.5f}")
+        found[code] = figures
+
+    print(f"phase_margin_deg = {min(figures['pm_deg'] for figures in found.values()):.3f}")
+    print(f"gain_margin_db = {min(figures['gm_db'] for figures in found.values()):.3f}")
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+    try:
+        analyse(args.dir)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

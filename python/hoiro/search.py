@@ -1,0 +1,80 @@
+"""Successive-approximation trim search"""
+
+import math
+from typing import NamedTuple
+
+BITS = 7
+TOP = 2**BITS - 1
+TARGET = 1e6
+
+
+class SearchError(Exception):
+    """The trim search cannot give a code: a bad measurement, a falling frequency or a target out of range."""
+
+
+class Trim(NamedTuple):
+    code: int
+    frequency: float
+    tried: list
+
+
+def successive_approximation(measure, target, bits=BITS):
+    """The code whose frequency is nearest the target, for a frequency that rises with code.
+
+    Each bit from the top down is kept when the frequency at the trial code is at or below the
+    target. The two codes that then bracket the target are both measured, and the nearer wins.
+    """
+    top = 2**bits - 1
+    found = {}
+
+    def frequency(code):
+        if code not in found:
+            value = measure(code)
+            if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+                raise SearchError(f"code {code} gave no frequency ({value!r})")
+            found[code] = float(value)
+        return found[code]
+
+    # Set the bits from the top down
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | 1 << bit
+        if frequency(trial) <= target:
+            code = trial
+
+    # Measure both codes beside the target
+    lower, upper = code, min(code + 1, top)
+    frequency(lower)
+    frequency(upper)
+    check_rising(found)
+    if top in found and found[top] < target:
+        raise SearchError(f"the target {target:.6g} Hz is above the trim range: code {top} gives {found[top]:.6g} Hz")
+    if 0 in found and found[0] > target:
+        raise SearchError(f"the target {target:.6g} Hz is below the trim range: code 0 gives {found[0]:.6g} Hz")
+
+    # Pick the nearer code
+    chosen = lower if abs(found[lower] - target) <= abs(found[upper] - target) else upper
+    return Trim(chosen, found[chosen], list(found.items()))
+
+
+def check_rising(found):
+    codes = sorted(found)
+    for low, high in zip(codes[:-1], codes[1:]):
+        if found[high] <= found[low]:
+            raise SearchError(f"the frequency does not rise with code: code {low} gives {found[low]:.6g} Hz "
+                              f"and code {high} gives {found[high]:.6g} Hz")
+
+
+def error_percent(frequency, target=TARGET):
+    if not math.isfinite(frequency) or frequency <= 0:
+        raise SearchError(f"no frequency to compare with the target ({frequency!r})")
+    return abs(frequency / target - 1) * 100
+
+
+def largest_error(frequencies, target=TARGET):
+    """The name and error in percent of the frequency farthest from the target."""
+    if not frequencies:
+        raise SearchError("no frequencies to compare with the target")
+    errors = {name: error_percent(value, target) for name, value in frequencies.items()}
+    worst = max(errors, key=errors.get)
+    return worst, errors[worst]

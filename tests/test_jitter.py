@@ -1,0 +1,213 @@
+import math
+
+import numpy as np
+import pytest
+
+from hoiro import jitter
+from hoiro.waveform import MeasureError
+
+CASES = __import__("pathlib").Path(__file__).parent / "cases"
+
+# the bench's sweep, 10 Hz to 1 GHz at 20 points a decade
+FREQUENCY = np.logspace(1, 9, 161)
+
+ELECTRON = 1.602176634e-19
+
+# a run with round numbers: T/2 = 4.1 pF 0.3 V / 2 uA = 615 ns
+CURRENT = 2e-6
+THRESHOLD = 0.3
+HALF = jitter.CAPACITANCE * THRESHOLD / CURRENT
+SPLIT = 1 / (4 * HALF)
+SLOPE = CURRENT / jitter.CAPACITANCE
+
+# far below every term that a test judges
+QUIET = 1e-30
+
+
+def flat(value):
+    return np.full(FREQUENCY.shape, value)
+
+
+def write_spectrum(path, *densities):
+    rows = np.column_stack([array for density in densities for array in (FREQUENCY, density)])
+    np.savetxt(path, rows, fmt="%.10e")
+    return path
+
+
+def write_run(folder, comparator_input=flat(QUIET), comparator_gain=10.0, vth=flat(QUIET), current=flat(QUIET)):
+    (folder / "operating_point.txt").write_text(f"vth {THRESHOLD}\ncurrent {CURRENT}\n")
+    write_spectrum(folder / "comparator_noise.txt", comparator_input, comparator_input * comparator_gain)
+    write_spectrum(folder / "vth_noise.txt", vth)
+    write_spectrum(folder / "current_noise.txt", current)
+    return folder
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            found[name] = float(value)
+    return found
+
+
+def test_white_current_through_the_half_period_window():
+    print("checking the charge of white current noise over a half period")
+    density = 2e-12
+    found = jitter.window_power(FREQUENCY, flat(density), 500e-9, FREQUENCY[0], FREQUENCY[-1])
+    # one-sided density S gives S (T/2) / 2, the two-sided density times the window
+    assert found / (density**2 * 500e-9 / 2) == pytest.approx(1, rel=2e-3)
+
+
+def test_shot_noise_charge_counts_electrons():
+    print("checking that shot noise over a window gives Poisson charge")
+    window = 400e-9
+    density = math.sqrt(2 * ELECTRON * CURRENT)
+    found = jitter.window_power(FREQUENCY, flat(density), window, FREQUENCY[0], FREQUENCY[-1])
+    electrons = CURRENT * window / ELECTRON
+    assert found / ELECTRON**2 / electrons == pytest.approx(1, rel=2e-3)
+
+
+def test_slow_current_noise_sees_the_whole_half_period():
+    # far below 1 / (T/2) the window passes the charge of the whole half period, (T/2)^2 S
+    density = 3e-12
+    found = jitter.window_power(FREQUENCY, flat(density), 500e-9, 10.0, 1e3)
+    assert found / (density**2 * (500e-9) ** 2 * (1e3 - 10.0)) == pytest.approx(1, rel=1e-4)
+
+
+def test_fast_current_noise_sees_the_mean_of_the_window():
+    # far above 1 / (T/2) the window averages to 1 / (2 (pi f)^2)
+    density = 3e-12
+    found = jitter.window_power(FREQUENCY, flat(density), 500e-9, 5e8, 1e9)
+    assert found / (density**2 / (2 * math.pi**2) * (1 / 5e8 - 1 / 1e9)) == pytest.approx(1, rel=1e-3)
+
+
+def test_white_voltage_over_a_band():
+    density = 40e-9
+    found = jitter.band_power(FREQUENCY, flat(density), 1e5, 3e7)
+    assert found / (density**2 * (3e7 - 1e5)) == pytest.approx(1, rel=1e-6)
+
+
+def test_power_law_density_over_a_band():
+    # S = a^2 / f integrates to a^2 ln(high / low), which a linear interpolation would miss
+    density = 1e-6 / np.sqrt(FREQUENCY)
+    found = jitter.band_power(FREQUENCY, density, 1e2, 1e6)
+    assert found / (1e-12 * math.log(1e4)) == pytest.approx(1, rel=1e-4)
+
+
+def test_shared_adds_amplitudes_and_independent_adds_squares():
+    assert jitter.shared(1.0, 0.0) == pytest.approx(2.0)
+    assert jitter.shared(0.0, 1.0) == pytest.approx(math.sqrt(2))
+    assert jitter.independent(1.0) == pytest.approx(math.sqrt(2))
+    assert jitter.shared(3.0, 4.0) == pytest.approx(math.sqrt(36 + 32))
+
+
+@pytest.mark.parametrize("order", [("comparator", "current"), ("current", "comparator")])
+def test_unequal_terms_in_both_orders(order):
+    terms = {order[0]: 0.3e-9, order[1]: 0.4e-9, "vth": 0.12e-9}
+    assert jitter.total(terms) / 1e-9 == pytest.approx(math.sqrt(0.09 + 0.16 + 0.0144))
+    assert jitter.largest(terms) == order[1]
+
+
+def test_comparator_term_from_a_flat_spectrum(tmp_path, capsys):
+    print("checking the comparator term, with noise below fosc/2 left out")
+    density = flat(30e-9)
+    # low-frequency noise that the input swap cancels
+    density[FREQUENCY < SPLIT / 10] = 1e-3
+    write_run(tmp_path, comparator_input=density, comparator_gain=8.0)
+    assert jitter.main(["--dir", str(tmp_path)]) == 0
+    found = figures(capsys.readouterr().out)
+    volts = 30e-9 * math.sqrt(FREQUENCY[-1] - SPLIT)
+    assert found["comparator_gain"] == pytest.approx(8.0)
+    assert found["comparator_noise_uv"] == pytest.approx(volts * 1e6, rel=1e-3)
+    assert found["jitter_comparator_ns"] == pytest.approx(math.sqrt(2) * volts / SLOPE * 1e9, rel=1e-3)
+    assert found["half_period_ns"] == pytest.approx(615.0)
+    assert found["period_jitter_ns"] == pytest.approx(found["jitter_comparator_ns"], rel=1e-6)
+
+
+def test_comparator_term_follows_its_roll_off(tmp_path, capsys):
+    # a first-stage pole at 10 MHz limits the white input noise to pi/2 10 MHz
+    gain = 8.0 / np.sqrt(1 + (FREQUENCY / 1e7) ** 2)
+    write_run(tmp_path)
+    write_spectrum(tmp_path / "comparator_noise.txt", flat(30e-9), 30e-9 * gain)
+    assert jitter.main(["--dir", str(tmp_path)]) == 0
+    found = figures(capsys.readouterr().out)
+    band = 1e7 * math.atan(FREQUENCY[-1] / 1e7) - 1e7 * math.atan(SPLIT / 1e7)
+    assert found["comparator_bandwidth_mhz"] == pytest.approx(band / 1e6, rel=2e-3)
+    assert found["comparator_noise_uv"] == pytest.approx(30e-9 * math.sqrt(band) * 1e6, rel=2e-3)
+
+
+def test_threshold_term_splits_at_half_the_frequency(tmp_path, capsys):
+    write_run(tmp_path, vth=flat(50e-9))
+    assert jitter.main(["--dir", str(tmp_path)]) == 0
+    found = figures(capsys.readouterr().out)
+    low = 50e-9 * math.sqrt(SPLIT - FREQUENCY[0]) / SLOPE
+    high = 50e-9 * math.sqrt(FREQUENCY[-1] - SPLIT) / SLOPE
+    assert found["jitter_vth_ns"] == pytest.approx(math.sqrt(4 * low**2 + 2 * high**2) * 1e9, rel=1e-3)
+
+
+def test_current_term_of_white_noise(tmp_path, capsys):
+    write_run(tmp_path, current=flat(3e-12))
+    assert jitter.main(["--dir", str(tmp_path)]) == 0
+    found = figures(capsys.readouterr().out)
+    charge = 3e-12 * math.sqrt(HALF / 2)
+    assert found["current_charge_fc"] == pytest.approx(charge * 1e15, rel=2e-3)
+    # white noise puts most of its charge above fosc/2, so the term lies between the two sums
+    term = found["jitter_current_ns"] * 1e-9
+    assert math.sqrt(2) * charge / CURRENT < term < 2 * charge / CURRENT
+
+
+def test_script_names_the_largest_term(tmp_path, capsys):
+    print("checking the largest term with the threshold larger, then the comparator")
+    for vth, comparator, largest in ((200e-9, 1e-9, "vth"), (1e-9, 200e-9, "comparator")):
+        folder = tmp_path / largest
+        folder.mkdir()
+        write_run(folder, comparator_input=flat(comparator), vth=flat(vth))
+        assert jitter.main(["--dir", str(folder)]) == 0
+        output = capsys.readouterr().out
+        assert f"largest term: {largest}" in output
+        assert "estimate from .noise" in output
+
+
+@pytest.mark.parametrize("name", ["operating_point.txt", "comparator_noise.txt", "vth_noise.txt", "current_noise.txt"])
+def test_missing_file_fails(tmp_path, capsys, name):
+    write_run(tmp_path)
+    (tmp_path / name).unlink()
+    assert jitter.main(["--dir", str(tmp_path)]) != 0
+    error = capsys.readouterr()
+    assert f"{name}: no such" in error.err
+    assert "period_jitter_ns" not in error.out
+
+
+def test_garbled_file_fails(tmp_path, capsys):
+    write_run(tmp_path)
+    (tmp_path / "vth_noise.txt").write_text((CASES / "garbled_noise.txt").read_text())
+    assert jitter.main(["--dir", str(tmp_path)]) != 0
+    assert "not a row of numbers" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text", ["vth 0.3\n", "vth 0.3\ncurrent -2e-6\n", "vth 0.3\ncurrent 2u\n"])
+def test_bad_operating_point_fails(tmp_path, capsys, text):
+    write_run(tmp_path)
+    (tmp_path / "operating_point.txt").write_text(text)
+    assert jitter.main(["--dir", str(tmp_path)]) != 0
+    assert "operating_point.txt" in capsys.readouterr().err
+
+
+def test_spectrum_without_points_in_the_band_fails():
+    print("checking that a spectrum that stops below fosc/2 fails")
+    frequency = np.logspace(1, 5, 81)
+    with pytest.raises(MeasureError, match="spectrum points"):
+        jitter.band_power(frequency, np.full(frequency.shape, 1e-8), 2e5, 1e9)
+
+
+def test_first_stage_without_gain_fails(tmp_path, capsys):
+    write_run(tmp_path, comparator_input=flat(30e-9), comparator_gain=0.5)
+    assert jitter.main(["--dir", str(tmp_path)]) != 0
+    assert "does not amplify" in capsys.readouterr().err
+
+
+def test_zero_density_fails(tmp_path, capsys):
+    write_run(tmp_path, current=np.where(FREQUENCY < 1e6, 3e-12, 0.0))
+    assert jitter.main(["--dir", str(tmp_path)]) != 0
+    assert "not positive" in capsys.readouterr().err

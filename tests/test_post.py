@@ -1,0 +1,83 @@
+import numpy as np
+import pytest
+
+from hoiro import post
+from hoiro.waveform import MeasureError
+from waves import clock, toggles, write
+
+
+def oscillator_file(path, halves, stop):
+    time, value = clock(toggles(halves), stop)
+    high = value > 0.9
+    return write(path, time, value, np.where(high, 1.8, 0.0), np.where(high, 0.0, 1.8))
+
+
+def test_oscillator_reads_a_settled_frequency(tmp_path):
+    path = oscillator_file(tmp_path / "osc.txt", [0.52e-6, 0.48e-6] * 5, 5.5e-6)
+    assert post.oscillator(path, 0.9) == pytest.approx(1e6, rel=1e-6)
+
+
+def test_oscillator_refuses_a_run_that_has_not_settled(tmp_path):
+    halves = [0.5e-6, 0.5e-6, 0.55e-6, 0.55e-6, 0.6e-6, 0.6e-6, 0.65e-6, 0.65e-6]
+    path = oscillator_file(tmp_path / "osc.txt", halves, 5e-6)
+    with pytest.raises(MeasureError, match="not settled"):
+        post.oscillator(path, 0.9)
+
+
+@pytest.mark.parametrize("values", [(0.99e6, 1.02e6), (1.02e6, 0.99e6)])
+def test_worst_deviation_in_both_orders(values):
+    assert post.worst_deviation(values, 1e6) == pytest.approx(2.0)
+
+
+def test_worst_deviation_refuses_a_bad_reference():
+    with pytest.raises(MeasureError):
+        post.worst_deviation([1e6], 0.0)
+
+
+def test_sweep_steps_of_the_trim_law():
+    code = np.arange(128)
+    steps = post.sweep_steps((320 + code) / (447 - code))
+    assert steps[0] == pytest.approx((321 / 446 / (320 / 447) - 1) * 100)
+    assert 0.52 < steps.min() < steps.max() < 0.54
+    assert post.sweep_steps(np.array([2.0, 1.0]))[0] == pytest.approx(-50.0)
+
+
+def test_first_period_counts_from_enable():
+    halves = [0.75e-6, 0.75e-6, 0.6e-6, 0.6e-6, 0.51e-6, 0.51e-6, 0.5025e-6, 0.5025e-6] + [0.5e-6] * 6
+    time, value = clock(toggles(halves, start=100e-9), 8e-6)
+    rises = post.crossings(time, value, 0.9, "rise")
+    end = post.first_period(time, value, 0.9, 20e-9)
+    assert end == pytest.approx(rises[4] - 20e-9, abs=1e-12)
+
+
+def test_first_period_waits_for_a_late_excursion():
+    halves = [0.5e-6] * 4 + [0.6e-6, 0.6e-6] + [0.5e-6] * 6
+    time, value = clock(toggles(halves, start=100e-9), 7e-6)
+    rises = post.crossings(time, value, 0.9, "rise")
+    assert post.first_period(time, value, 0.9, 0.0) == pytest.approx(rises[4], abs=1e-12)
+
+
+def test_average_current_known_answer():
+    time, value = clock(toggles([0.5e-6] * 8), 4.5e-6)
+    supply = np.where(value > 0.9, -30e-6, -20e-6)
+    assert post.average_current(time, value, supply, 0.9) == pytest.approx(25e-6, rel=2e-3)
+    assert post.average_current(time, value, -supply, 0.9) == pytest.approx(-25e-6, rel=2e-3)
+
+
+def test_post_fails_on_a_missing_waveform(tmp_path, capsys):
+    assert post.main(["supply", "--dir", str(tmp_path)]) == 1
+    assert "no such waveform" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("worse", [0, 127])
+def test_supply_ends_picks_the_worse_code(tmp_path, capsys, worse):
+    better = 127 - worse
+    frequencies = {worse: {"162": 0.99e6, "180": 1e6, "198": 1.001e6}, better: {"162": 1.004e6, "180": 1e6, "198": 1.0e6}}
+    for setting, found in frequencies.items():
+        for label, frequency in found.items():
+            oscillator_file(tmp_path / f"osc_c{setting}_v{label}.txt", [0.5 / frequency] * 12, 6.5 / frequency)
+    post.supply_ends(tmp_path, 1.8)
+    output = capsys.readouterr().out
+    assert f"shift_code{worse}_pct = 1.0000" in output
+    assert f"shift_code{better}_pct = 0.4000" in output
+    assert "max_shift_pct = 1.0000" in output

@@ -1,0 +1,127 @@
+import math
+
+import numpy as np
+import pytest
+
+from hoiro.search import SearchError, error_percent, largest_error, successive_approximation
+
+F0 = 0.7e6
+CODES = np.arange(128)
+
+
+def standin(code):
+    """The trim law of the oscillator, code 0 lowest."""
+    return F0 * (320 + code) / (447 - code)
+
+
+def counted(law):
+    calls = []
+
+    def measure(code):
+        calls.append(code)
+        return law(code)
+
+    return measure, calls
+
+
+def nearest(target):
+    return int(np.argmin(np.abs(standin(CODES) - target)))
+
+
+def test_exact_code_is_found():
+    measure, calls = counted(standin)
+    code, frequency, tried = successive_approximation(measure, standin(77))
+    assert code == 77
+    assert frequency == standin(77)
+    assert calls[0] == 64
+    assert [code for code, _ in tried] == calls
+    assert len(calls) == len(set(calls)) <= 8
+
+
+@pytest.mark.parametrize("target", np.linspace(standin(0), standin(127), 301))
+def test_every_target_gives_the_nearest_code(target):
+    assert successive_approximation(standin, target).code == nearest(target)
+
+
+@pytest.mark.parametrize("code", [1, 2, 4, 8, 16, 32, 63, 64, 65, 126])
+def test_single_bits_and_carries(code):
+    assert successive_approximation(standin, standin(code)).code == code
+
+
+def test_targets_just_below_and_above_a_step():
+    step = standin(51)
+    assert successive_approximation(standin, step * (1 - 1e-9)).code == 51
+    assert successive_approximation(standin, step * (1 + 1e-9)).code == 51
+    middle = (standin(50) + standin(51)) / 2
+    assert successive_approximation(standin, middle * (1 - 1e-9)).code == 50
+    assert successive_approximation(standin, middle * (1 + 1e-9)).code == 51
+
+
+@pytest.mark.parametrize("lower, upper, chosen", [(0.998e6, 1.004e6, 40), (0.996e6, 1.002e6, 41)])
+def test_nearer_of_the_bracketing_codes_in_both_orders(lower, upper, chosen):
+    def law(code):
+        if code <= 40:
+            return lower - (40 - code) * 1e3
+        return upper + (code - 41) * 1e3
+
+    found = successive_approximation(law, 1e6)
+    assert found.code == chosen
+    assert found.frequency == (lower if chosen == 40 else upper)
+    assert {40, 41} <= {code for code, _ in found.tried}
+
+
+def test_falling_frequency_is_refused():
+    with pytest.raises(SearchError, match="does not rise"):
+        successive_approximation(lambda code: standin(127 - code), standin(30))
+
+
+def test_flat_step_is_refused():
+    with pytest.raises(SearchError, match="does not rise"):
+        successive_approximation(lambda code: standin(min(code, 70)), standin(100))
+
+
+def test_target_above_the_range():
+    with pytest.raises(SearchError, match="above the trim range: code 127"):
+        successive_approximation(standin, standin(127) * 1.001)
+    assert successive_approximation(standin, standin(127)).code == 127
+
+
+def test_target_below_the_range():
+    with pytest.raises(SearchError, match="below the trim range: code 0"):
+        successive_approximation(standin, standin(0) * 0.999)
+    assert successive_approximation(standin, standin(0)).code == 0
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf, 0.0, -1e6, None])
+def test_missing_measurement_fails(bad):
+    with pytest.raises(SearchError, match="gave no frequency"):
+        successive_approximation(lambda code: bad if code == 96 else standin(code), standin(100))
+
+
+def test_failing_measurement_propagates():
+    def law(code):
+        raise RuntimeError("simulation failed")
+
+    with pytest.raises(RuntimeError):
+        successive_approximation(law, 1e6)
+
+
+def test_error_percent_known_answers():
+    assert error_percent(1.005e6) == pytest.approx(0.5)
+    assert error_percent(0.99e6) == pytest.approx(1.0)
+    assert error_percent(2e6, 1e6) == pytest.approx(100.0)
+    for bad in (0.0, -1e6, math.nan):
+        with pytest.raises(SearchError):
+            error_percent(bad)
+
+
+@pytest.mark.parametrize("frequencies", [{"cold": 0.99e6, "hot": 1.02e6}, {"hot": 1.02e6, "cold": 0.99e6}])
+def test_largest_error_in_both_orders(frequencies):
+    assert largest_error(frequencies) == ("hot", pytest.approx(2.0))
+    flipped = {"cold": 0.97e6, "hot": 1.02e6}
+    assert largest_error(dict(reversed(flipped.items()))) == ("cold", pytest.approx(3.0))
+
+
+def test_largest_error_of_nothing_fails():
+    with pytest.raises(SearchError):
+        largest_error({})
