@@ -71,3 +71,25 @@ The first trim deck swept all 128 codes with a DC analysis while the whole oscil
 in the same deck. Every point needed gmin stepping, because the disabled comparator has
 floating nodes, and the sweep had not finished after three minutes. The sweep now runs the
 reference path alone in its own deck (benches/trim_sweep.sp).
+
+Ramp current noise
+------------------
+
+The jitter bench at tt estimated 1.09 ns with 4 pF capacitors, of which 0.91 ns came from
+the ramp current. Larger OTA loads (8/16 um) and comparator loads (4/4 um) took the current
+term to 0.82 ns, but the comparator term rose to 0.77 ns and the total to 1.14 ns. A larger
+OTA pair (80/8 um) raised the current term to 0.93 ns and was dropped. The capacitors were
+then doubled to 8 pF and the reference current with them, which halves the ramp's white
+charge noise for the same slope. The current term fell to 0.74 ns and the total to 1.08 ns.
+A mirror unit of 64/2 um gave 0.98 ns but moved start-up at ss_cold from 4.3 to 4.6 us, so
+the unit stayed at 32/1 um.
+
+Mirror ratio moves with supply at ss_cold
+-----------------------------------------
+
+At ss_cold the supply bench gave 0.68%, against 0.26% at tt. A DC run of the reference path
+at -40 C showed the mirror's output-to-input ratio rising by 0.9% from 1.62 to 1.98 V. The
+64/0.5 um cascodes have enough drain-induced barrier lowering that the input and output
+cascodes, whose drains sit at pbias and at the ramp, left their sources 1.6 to 3.2 mV apart,
+and the main devices run with only 0.12 V across them. Cascodes of 128/1 um hold the ratio
+within 0.02% over supply, and the supply bench at ss_cold gives 0.32%.

@@ -43,13 +43,13 @@ C {iopin.sym} -200 -560 0 0 {name=p4 lab=pcas sim_pinnumber=4}
 C {opin.sym} -200 -520 0 0 {name=p5 lab=ich1 sim_pinnumber=5}
 C {opin.sym} -200 -480 0 0 {name=p6 lab=ich2 sim_pinnumber=6}
 C {iopin.sym} -200 -440 0 0 {name=p7 lab=pbias sim_pinnumber=7}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=Mm0 L=1 W=16 nf=2 mult=1 ad=2.32 pd=16.58 as=4.64 ps=33.16 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 360 0 0 0 {name=Mc0 L=0.5 W=32 nf=4 mult=1 ad=4.64 pd=33.16 as=6.96 ps=49.74 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 720 0 0 0 {name=Rrb W=1 L=190 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 0 0 0 {name=Mm1 L=1 W=16 nf=2 mult=1 ad=2.32 pd=16.58 as=4.64 ps=33.16 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 0 0 0 {name=Mc1 L=0.5 W=32 nf=4 mult=1 ad=4.64 pd=33.16 as=6.96 ps=49.74 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=Mm2 L=1 W=16 nf=2 mult=1 ad=2.32 pd=16.58 as=4.64 ps=33.16 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 360 220 0 0 {name=Mc2 L=0.5 W=32 nf=4 mult=1 ad=4.64 pd=33.16 as=6.96 ps=49.74 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=Mm0 L=1 W=32 nf=4 mult=1 ad=4.64 pd=33.16 as=6.96 ps=49.74 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 360 0 0 0 {name=Mc0 L=1 W=128 nf=8 mult=1 ad=18.56 pd=130.3 as=23.2 ps=162.9 nrd=0.002266 nrs=0.002266 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 720 0 0 0 {name=Rrb W=1 L=94.13 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 0 0 0 {name=Mm1 L=1 W=32 nf=4 mult=1 ad=4.64 pd=33.16 as=6.96 ps=49.74 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 0 0 0 {name=Mc1 L=1 W=128 nf=8 mult=1 ad=18.56 pd=130.3 as=23.2 ps=162.9 nrd=0.002266 nrs=0.002266 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=Mm2 L=1 W=32 nf=4 mult=1 ad=4.64 pd=33.16 as=6.96 ps=49.74 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 360 220 0 0 {name=Mc2 L=1 W=128 nf=8 mult=1 ad=18.56 pd=130.3 as=23.2 ps=162.9 nrd=0.002266 nrs=0.002266 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 720 220 0 0 {name=Mpu L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 50 1 0 {name=l1 sig_type=std_logic lab=a0}
 C {lab_pin.sym} -40 0 0 0 {name=l2 sig_type=std_logic lab=pbias}
@@ -83,8 +83,8 @@ C {lab_pin.sym} 680 220 0 0 {name=l29 sig_type=std_logic lab=en}
 C {lab_pin.sym} 740 170 3 0 {name=l30 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 760 220 2 0 {name=l31 sig_type=std_logic lab=vdd}
 T {low density, vsg near 1.0 V at tt} -60 60 0 0 0.2 0.2 {}
-T {wide cascode keeps m0 saturated} 300 60 0 0 0.2 0.2 {}
-T {62 kohm, 0.15 V cascode bias at 2.4 uA} 660 60 0 0 0.2 0.2 {}
+T {long cascode, low DIBL keeps a0 and a1 equal over supply} 300 60 0 0 0.2 0.2 {}
+T {31 kohm, 0.15 V cascode bias at 4.8 uA} 660 60 0 0 0.2 0.2 {}
 T {1x to C1} 1020 60 0 0 0.2 0.2 {}
 T {1x to C2} -60 280 0 0 0.2 0.2 {}
 T {mirror off while disabled} 660 280 0 0 0.2 0.2 {}

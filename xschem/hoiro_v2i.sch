@@ -69,7 +69,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 720 220 0 0 {name=Mld1 L=16 W=8 nf=1 mult=1 ad=2.
 C {sky130_fd_pr/nfet_01v8.sym} 1080 220 0 0 {name=Mld2 L=16 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 220 0 0 {name=Ccc model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=Mgpd L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 360 440 0 0 {name=Mfol L=1 W=20 nf=2 mult=1 ad=2.9 pd=20.58 as=5.8 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 360 440 0 0 {name=Mfol L=1 W=40 nf=4 mult=1 ad=5.8 pd=41.16 as=8.7 ps=61.74 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 50 1 0 {name=l1 sig_type=std_logic lab=nb}
 C {lab_pin.sym} -40 0 0 0 {name=l2 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 20 -50 3 0 {name=l3 sig_type=std_logic lab=vdd}

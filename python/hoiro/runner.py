@@ -12,9 +12,11 @@ from .post import oscillator
 ROOT = Path(__file__).resolve().parents[2]
 TESTBENCH = ROOT / "benches" / "oscillator.inc"
 OPTIONS = "reltol=1e-4 trtol=1 num_threads=1"
-# At ss_cold the first period after enable lasts about 2.5 us and the next one is still 3e-4 long,
-# so 6 us leaves too few settled periods below 0.8 MHz.
+
+# At ss_cold the first period after enable lasts about 2.5 us and the next one still differs from
+# the settled period by 3e-4, so 6 us leaves too few settled periods below 0.8 MHz.
 STOP = "8u"
+
 CODES = range(128)
 
 LOG_ERRORS = re.compile(

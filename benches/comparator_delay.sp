@@ -1,0 +1,84 @@
+* HOIRO comparator delay on real ramps, phase A then phase B
+
+.param vsup={vdd}
+vdd vdd 0 {vsup}
+
+* reference path as in the oscillator
+.subckt reference vdd vss vth vi rs pcas pbias ich1 ich2
+
+* enable and code 64, through 1 kohm
+ren vdd en 1k
+renb vss en_b 1k
+rt0 vss t0 1k
+rt1 vss t1 1k
+rt2 vss t2 1k
+rt3 vss t3 1k
+rt4 vss t4 1k
+rt5 vss t5 1k
+rt6 vdd t6 1k
+rtb0 vdd tb0 1k
+rtb1 vdd tb1 1k
+rtb2 vdd tb2 1k
+rtb3 vdd tb3 1k
+rtb4 vdd tb4 1k
+rtb5 vdd tb5 1k
+rtb6 vss tb6 1k
+
+xdivider en_b t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 vdd vss vth vi hoiro_divider
+xv2i en en_b vi rs vdd vss rs pcas hoiro_v2i
+xtrimres t0 t1 t2 t3 t4 t5 t6 rs vss hoiro_trimres
+xmirror en vdd vss pcas ich1 ich2 pbias hoiro_mirror
+
+* wire loads of the top level
+cw_vth vth vss 15f
+cw_vi vi vss 10f
+cw_rs rs vss 15f
+cw_pbias pbias vss 25f
+cw_pcas pcas vss 25f
+cw_ich1 ich1 vss 20f
+cw_ich2 ich2 vss 20f
+.ends reference
+
+xref vdd 0 vth vi rs pcas pbias ich1 ich2 reference
+
+* timing capacitors, C1 released in phase A and C2 in phase B
+* Each ramp starts from reset well before the swap, so the comparator has settled when
+* the ramp reaches vth, as it has in the oscillator.
+.param t_release_a=100n t_swap=1.3u t_close=1.303u t_release_b=1.4u
+brst1 rst1_src 0 v = v(vdd) * (1 - min(1, max(0, (time - {t_release_a}) / 1n)) + min(1, max(0, (time - {t_close}) / 1n)))
+brst2 rst2_src 0 v = v(vdd) * (1 - min(1, max(0, (time - {t_release_b}) / 1n)))
+rrst1 rst1_src rst1 1k
+rrst2 rst2_src rst2 1k
+cw_rst1 rst1 0 8f
+cw_rst2 rst2 0 8f
+xcaps rst1 rst2 0 ich1 ich2 hoiro_caps
+
+* phase controls, sa falls 3 ns before sb rises, as in the logic
+bsa sa_src 0 v = v(vdd) * (1 - min(1, max(0, (time - {t_swap}) / 1n)))
+bsb sb_src 0 v = v(vdd) * min(1, max(0, (time - {t_close}) / 1n))
+bpol pol_src 0 v = v(vdd) * min(1, max(0, (time - {t_swap}) / 1n))
+bpolb polb_src 0 v = v(vdd) - v(pol_src)
+rsa sa_src sa 1k
+rsb sb_src sb 1k
+rpol pol_src pol 1k
+rpolb polb_src polb 1k
+cw_sa sa 0 8f
+cw_sb sb 0 8f
+
+* comparator, loaded by the logic's gate
+xcmp pbias pcas ich1 ich2 vth sa sb pol polb vdd 0 cmp hoiro_comparator
+cw_cmp cmp 0 5f
+rready vdd ready 1k
+xgate cmp ready 0 0 vdd vdd clkint sky130_fd_sc_hd__and2_1
+
+.control
+foreach supply 162 180 198
+  let volts = $supply / 100
+  alter vdd dc = $&volts
+  tran 1n 2.6u
+  wrdata delay_v{$supply}.txt v(vdd) v(sa) v(sb) v(ich1) v(ich2) v(vth) v(cmp)
+  destroy all
+end
+.endc
+
+.end
