@@ -81,3 +81,37 @@ def test_supply_ends_picks_the_worse_code(tmp_path, capsys, worse):
     assert f"shift_code{worse}_pct = 1.0000" in output
     assert f"shift_code{better}_pct = 0.4000" in output
     assert "max_shift_pct = 1.0000" in output
+
+
+@pytest.mark.parametrize("slow", ["a", "b"])
+def test_powerup_reports_the_slower_phase(tmp_path, capsys, slow):
+    for phase in ("a", "b"):
+        late = 2e-6 if phase == slow else 0.5e-6
+        halves = [post.RAMP_END + late - 20e-9] + [0.5e-6] * 16
+        time, value = clock(toggles(halves), post.RAMP_END + late + 8e-6)
+        high = value > 0.9
+        write(tmp_path / f"powerup_{phase}.txt", time, value, np.where(high, 1.8, 0.0), np.where(high, 0.0, 1.8))
+    post.powerup(tmp_path, 1.8)
+    output = capsys.readouterr().out
+    fast = "b" if slow == "a" else "a"
+    assert f"first_period_{slow}_us = 3.5000" in output
+    assert f"first_period_{fast}_us = 2.0000" in output
+    assert "first_period_us = 3.5000" in output
+
+
+def test_powerup_fails_when_a_copy_never_starts(tmp_path):
+    time, value = clock([], post.RAMP_END + 5e-6)
+    for phase in ("a", "b"):
+        write(tmp_path / f"powerup_{phase}.txt", time, value, value, 1.8 - value)
+    with pytest.raises(MeasureError):
+        post.powerup(tmp_path, 1.8)
+
+
+def test_post_reports_a_stopped_oscillator_as_no_value(tmp_path, capsys):
+    time, value = clock([], 8e-6)
+    for label in ("162", "180", "198"):
+        write(tmp_path / f"osc_v{label}.txt", time, value, value, 1.8 - value)
+    assert post.main(["supply", "--dir", str(tmp_path)]) == 0
+    output = capsys.readouterr().out
+    assert "max_shift_pct = nan" in output
+    assert "circuit failed" in output

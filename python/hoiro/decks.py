@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from . import post
-from .waveform import MeasureError
+from .waveform import CircuitError, MeasureError
 
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector|Unable to open", re.M)
 
@@ -57,6 +57,10 @@ def main(argv=None):
         for deck in args.decks:
             simulate(deck, folder, header, netlist)
         post.BENCHES[args.bench](folder, vdd)
+    except CircuitError as error:
+        print(f"note: the circuit failed: {error}")
+        for name in post.FIGURES[args.bench]:
+            print(f"{name} = nan")
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

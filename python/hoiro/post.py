@@ -7,10 +7,11 @@ from pathlib import Path
 
 import numpy as np
 
-from .waveform import MeasureError, check_alternation, crossings, read, settled_frequency
+from .waveform import CircuitError, MeasureError, check_alternation, crossings, read, settled_frequency
 
 SETTLED = 5e-4
 ENABLE = 20e-9
+RAMP_END = 20e-6
 
 
 def oscillator(path, level):
@@ -20,9 +21,9 @@ def oscillator(path, level):
     rises = crossings(time, clock, level, "rise")
     spans = np.diff(rises)
     if len(spans) < 3:
-        raise MeasureError(f"{path}: only {len(spans)} full periods")
+        raise CircuitError(f"{path}: only {len(spans)} full periods")
     if abs(spans[-1] - spans[-2]) > SETTLED * spans[-1]:
-        raise MeasureError(f"{path}: not settled, the last periods are {spans[-2] * 1e9:.4g} and {spans[-1] * 1e9:.4g} ns")
+        raise CircuitError(f"{path}: not settled, the last periods are {spans[-2] * 1e9:.4g} and {spans[-1] * 1e9:.4g} ns")
     return settled_frequency(time, clock, level)
 
 
@@ -81,10 +82,10 @@ def first_period(time, clock, level, enable, tolerance=0.01):
     rises = crossings(time, clock, level, "rise")
     spans = np.diff(rises)
     if len(spans) < 3:
-        raise MeasureError(f"only {len(spans)} full periods")
+        raise CircuitError(f"only {len(spans)} full periods")
     settled = spans[-1]
     if abs(spans[-2] / settled - 1) > SETTLED:
-        raise MeasureError("the oscillator has not settled by the end of the run")
+        raise CircuitError("the oscillator has not settled by the end of the run")
     inside = np.abs(spans / settled - 1) <= tolerance
     outside = np.where(~inside)[0]
     first = 0 if len(outside) == 0 else outside[-1] + 1
@@ -101,7 +102,7 @@ def average_current(time, clock, supply, level, count=2):
     """Mean current drawn from the supply over the last `count` full periods."""
     rises = crossings(time, clock, level, "rise")
     if len(rises) < count + 1:
-        raise MeasureError(f"only {len(rises) - 1} full periods")
+        raise CircuitError(f"only {len(rises) - 1} full periods")
     start, stop = rises[-1 - count], rises[-1]
     inside = (time >= start) & (time <= stop)
     charge = np.trapezoid(np.interp(np.r_[start, time[inside], stop], time, supply), np.r_[start, time[inside], stop])
@@ -134,8 +135,27 @@ def drift_ends(folder, vdd):
     print(f"max_drift_pct = {max(worst):.4f}")
 
 
-BENCHES = {"supply": supply, "trim": trim, "drift": drift, "startup": startup, "current": current,
+def powerup(folder, vdd):
+    worst = []
+    for phase in ("a", "b"):
+        time, (clock, reset1, reset2) = read(folder / f"powerup_{phase}.txt", 3)
+        check_alternation(time, clock, reset1, reset2, vdd / 2, after=RAMP_END)
+        settled = time >= RAMP_END
+        end = first_period(time[settled], clock[settled], vdd / 2, RAMP_END)
+        print(f"first_period_{phase}_us = {end * 1e6:.4f}")
+        worst.append(end)
+    print(f"first_period_us = {max(worst) * 1e6:.4f}")
+
+
+BENCHES = {"powerup": powerup, "supply": supply, "trim": trim, "drift": drift, "startup": startup, "current": current,
            "supply_ends": supply_ends, "drift_ends": drift_ends}
+
+
+FIGURES = {
+    "supply": ["max_shift_pct"], "trim": ["f_code0_mhz", "f_code127_mhz", "max_step_pct"], "drift": ["max_drift_pct"],
+    "startup": ["first_period_us"], "current": ["idd_ua"], "powerup": ["first_period_us"],
+    "supply_ends": ["max_shift_pct"], "drift_ends": ["max_drift_pct"],
+}
 
 
 def main(argv=None):
@@ -146,6 +166,11 @@ def main(argv=None):
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     try:
         BENCHES[args.bench](Path(args.dir), vdd)
+    except CircuitError as error:
+        # Report the circuit's failure as a figure with no value, so the row fails rather than errs.
+        print(f"note: the circuit failed: {error}")
+        for name in FIGURES[args.bench]:
+            print(f"{name} = nan")
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

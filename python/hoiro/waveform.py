@@ -10,6 +10,10 @@ class MeasureError(Exception):
     """A waveform is missing, garbled, or does not show what is measured."""
 
 
+class CircuitError(MeasureError):
+    """A well-formed waveform shows that the circuit failed: it stopped, toggled twice or never settled."""
+
+
 def read(path, columns):
     """Read an ngspice wrdata file of `columns` vectors into (time, [values...])."""
     path = Path(path)
@@ -61,7 +65,7 @@ def settled_frequency(time, clock, level, count=2):
     """Mean frequency over the last `count` full periods."""
     rises, spans = periods(time, clock, level)
     if len(spans) < count + 1:
-        raise MeasureError(f"only {len(spans)} full periods, {count + 1} needed")
+        raise CircuitError(f"only {len(spans)} full periods, {count + 1} needed")
     return count / (rises[-1] - rises[-1 - count])
 
 
@@ -77,16 +81,16 @@ def check_alternation(time, clock, reset1, reset2, level, after=0.0):
     edges = np.sort(np.concatenate([rises, falls]))
     edges = edges[edges > after]
     if len(edges) < 4:
-        raise MeasureError(f"only {len(edges)} clock edges after {after * 1e6:.3g} us")
+        raise CircuitError(f"only {len(edges)} clock edges after {after * 1e6:.3g} us")
     halves = np.diff(edges)
     typical = np.median(halves)
     if np.min(halves) < 0.25 * typical:
         at = edges[np.argmin(halves)]
-        raise MeasureError(f"double toggle: a half period of {np.min(halves) * 1e9:.3g} ns at {at * 1e6:.4g} us")
+        raise CircuitError(f"double toggle: a half period of {np.min(halves) * 1e9:.3g} ns at {at * 1e6:.4g} us")
     for start, stop in zip(edges[:-1], edges[1:]):
         middle = np.searchsorted(time, 0.5 * (start + stop))
         high = clock[middle] > level
         held, released = (reset1, reset2) if high else (reset2, reset1)
         if not (held[middle] > level and released[middle] < level):
-            raise MeasureError(f"the capacitor resets do not follow the phase at {time[middle] * 1e6:.4g} us")
+            raise CircuitError(f"the capacitor resets do not follow the phase at {time[middle] * 1e6:.4g} us")
     return len(edges)

@@ -1,0 +1,32 @@
+* HOIRO power-up with en tied high, from both flip-flop states
+.include spice/hoiro.spice
+
+* supply ramp from 0.9 V, where the logic holds a state and the analog blocks are dead
+.param vsup={vdd}
+vdd vdd 0 pwl(0 0.9 20u {vsup})
+
+* en tied high and code 64, through 1 kohm
+ren vdd en 1k
+rt0 0 trim0 1k
+rt1 0 trim1 1k
+rt2 0 trim2 1k
+rt3 0 trim3 1k
+rt4 0 trim4 1k
+rt5 0 trim5 1k
+rt6 vdd trim6 1k
+
+* two copies, one waking in each phase with its released capacitor above the threshold
+xphase_a vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 trim6 clk_a hoiro
+xphase_b vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 trim6 clk_b hoiro
+cclk_a clk_a 0 20f
+cclk_b clk_b 0 20f
+.ic v(xphase_a.xlogic.xff.a_1283_21#)=0.9 v(xphase_a.ich1)=0.4
+.ic v(xphase_b.xlogic.xff.a_1283_21#)=0 v(xphase_b.ich2)=0.4
+
+.control
+tran 1n 30u
+wrdata powerup_a.txt v(clk_a) v(xphase_a.rst1) v(xphase_a.rst2)
+wrdata powerup_b.txt v(clk_b) v(xphase_b.rst1) v(xphase_b.rst2)
+.endc
+
+.end
