@@ -93,3 +93,18 @@ at -40 C showed the mirror's output-to-input ratio rising by 0.9% from 1.62 to 1
 cascodes, whose drains sit at pbias and at the ramp, left their sources 1.6 to 3.2 mV apart,
 and the main devices run with only 0.12 V across them. Cascodes of 128/1 um hold the ratio
 within 0.02% over supply, and the supply bench at ss_cold gives 0.32%.
+
+Trim range misses 1 MHz at the extreme corners
+----------------------------------------------
+
+With the law (320 + code)/(447 - code) the trim bench gave 0.528 to 0.977 MHz at ss_cold
+and 1.017 to 1.875 MHz at ff_hot, so 1 MHz lay outside the range at both. A DC run of the
+reference path showed that the corners moved the tap ratio vi/vth by -11% and +14%, where
+the resistor coefficients account for about 4% in each direction. The 0.42 um wide
+res_generic_nd hardly changes at the corners (its sheet resistance and its width move in
+opposite directions), while res_high_po moves by 14%, so the ratio followed the poly corner.
+At 1.5 um the res_generic_nd follows the poly corners to within about 7%. The divider now
+runs at 4 uA, which keeps the junction leakage of the wider resistor near 0.2%, and the law
+was widened to (275 + code)/(402 - code), whose largest nominal step is 0.61%. The trim
+bench then gave 0.535 to 1.062 MHz at ss_cold and 0.946 to 1.869 MHz at ff_hot, with the
+largest step 0.57%.

@@ -102,15 +102,20 @@ covers it. A case whose part is not built yet is listed in ``signoff/pending``.
      - Drift and supply run at code 64, where the trim switch resistance cancels between
        divider and trim resistor. A part trimmed near code 13 or 113 is not covered.
      - medium
-     - Both sections use the same share p of about 0.05, which bounds the shift to about
-       0.3 p of the Ron change. The runs at codes 0 and 127 are not built yet.
-     - pending
+     - Both sections keep their switch resistance near a fixed share of each segment
+       (0.08 in the divider, 0.05 in the trim resistor). Drift and supply also run at
+       codes 0 and 127, as rows of the project's own.
+     - supply_ends and drift_ends benches, every corner
    * - 14
      - Diffusion and poly do not track, so a part with poly high and diffusion low may not
        reach 1.05 MHz at code 127.
      - medium
-     - None yet. The coarse select and the bench with split resistor corners are not built.
-     - pending
+     - The kit's own corners already showed it: with 0.42 um res_generic_nd, which hardly
+       moves at the corners, code 127 gave 0.977 MHz at ss_cold. The res_generic_nd is now
+       1.5 um wide and follows the poly corners to within about 7%, and the trim law was
+       widened to (275 + code)/(402 - code). The coarse select and the bench with split
+       resistor corners are not built.
+     - trim bench at every corner; the split-corner bench is pending
    * - 15
      - Converter and mirror mismatch has no budget. A 3 mV OTA offset on vi near 90 mV
        moves the frequency by over 3%.
@@ -126,9 +131,11 @@ covers it. A case whose part is not built yet is listed in ``signoff/pending``.
      - The comparator output is gated by a ready signal that falls one blanking time after
        each toggle and rises again one blanking time later. While cmp stays high, the gate
        keeps making rising edges, so the flip-flop toggles until a fresh capacitor is on
-       the comparator.
-     - the power-up bench with a slow supply ramp from both flip-flop states is not built
-       yet (pending)
+       the comparator. With the gate fed by en in place of ready, the power-up bench showed
+       no clock edge at all after the ramp.
+     - powerup bench (supply ramp from 0.9 V over 20 us, en high, both flip-flop states,
+       released capacitor at 0.4 V), every corner, and the planted fault
+       logic_gate_without_blanking
    * - 17
      - res_generic_pd breaks Kirchhoff's current law by about 1 uA in ngspice, through its
        parasitic diode model, so a 1 uA divider of it gave vi 30% off.

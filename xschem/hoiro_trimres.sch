@@ -63,21 +63,21 @@ C {ipin.sym} -200 -560 0 0 {name=p6 lab=t3 sim_pinnumber=6}
 C {ipin.sym} -200 -520 0 0 {name=p7 lab=t4 sim_pinnumber=7}
 C {ipin.sym} -200 -480 0 0 {name=p8 lab=t5 sim_pinnumber=8}
 C {ipin.sym} -200 -440 0 0 {name=p9 lab=t6 sim_pinnumber=9}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=Rs6 W=2 L=21.457 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 360 0 0 0 {name=Mw6 L=0.15 W=4.34 nf=1 mult=1 ad=1.259 pd=9.26 as=1.259 ps=9.26 nrd=0.06682 nrs=0.06682 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 720 0 0 0 {name=Rs5 W=2 L=10.112 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 0 0 0 {name=Mw5 L=0.15 W=8.68 nf=2 mult=1 ad=1.259 pd=9.26 as=2.517 ps=18.52 nrd=0.03341 nrs=0.03341 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 1440 0 0 0 {name=Rs4 W=2 L=4.439 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=Mw4 L=0.15 W=17.36 nf=4 mult=1 ad=2.517 pd=18.52 as=3.776 ps=27.78 nrd=0.01671 nrs=0.01671 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 360 220 0 0 {name=Rs3 W=2 L=1.603 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 720 220 0 0 {name=Mw3 L=0.15 W=34.72 nf=8 mult=1 ad=5.034 pd=37.04 as=6.293 ps=46.3 nrd=0.008353 nrs=0.008353 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_generic_po.sym} 1080 220 0 0 {name=Rs2 W=1 L=4.516 model=res_generic_po spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 220 0 0 {name=Mw2 L=0.15 W=69.44 nf=16 mult=1 ad=10.07 pd=74.08 as=11.33 ps=83.34 nrd=0.004176 nrs=0.004176 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_generic_po.sym} 0 440 0 0 {name=Rs1 W=1 L=2.258 model=res_generic_po spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 360 440 0 0 {name=Mw1 L=0.15 W=138.9 nf=32 mult=1 ad=20.14 pd=148.2 as=21.4 ps=157.4 nrd=0.002088 nrs=0.002088 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_generic_po.sym} 720 440 0 0 {name=Rs0 W=1 L=1.129 model=res_generic_po spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 440 0 0 {name=Mw0 L=0.15 W=277.8 nf=64 mult=1 ad=40.28 pd=296.4 as=41.54 ps=305.6 nrd=0.001044 nrs=0.001044 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 1440 440 0 0 {name=Rfix W=2 L=96.27 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=Rs6 W=2 L=20.886 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 360 0 0 0 {name=Mw6 L=0.15 W=11.13 nf=1 mult=1 ad=3.228 pd=22.84 as=3.228 ps=22.84 nrd=0.02606 nrs=0.02606 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 720 0 0 0 {name=Rs5 W=2 L=9.827 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 0 0 0 {name=Mw5 L=0.15 W=22.26 nf=2 mult=1 ad=3.228 pd=22.84 as=6.455 ps=45.68 nrd=0.01303 nrs=0.01303 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1440 0 0 0 {name=Rs4 W=2 L=4.297 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=Mw4 L=0.15 W=44.52 nf=4 mult=1 ad=6.455 pd=45.68 as=9.683 ps=68.52 nrd=0.006514 nrs=0.006514 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 360 220 0 0 {name=Rs3 W=2 L=1.5316 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 720 220 0 0 {name=Mw3 L=0.15 W=89.04 nf=8 mult=1 ad=12.91 pd=91.36 as=16.14 ps=114.2 nrd=0.003257 nrs=0.003257 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_generic_po.sym} 1080 220 0 0 {name=Rs2 W=1 L=4.4026 model=res_generic_po spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 220 0 0 {name=Mw2 L=0.15 W=178.1 nf=16 mult=1 ad=25.82 pd=182.7 as=29.05 ps=205.6 nrd=0.001628 nrs=0.001628 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_generic_po.sym} 0 440 0 0 {name=Rs1 W=1 L=2.2013 model=res_generic_po spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 360 440 0 0 {name=Mw1 L=0.15 W=356.2 nf=32 mult=1 ad=51.65 pd=365.5 as=54.88 ps=388.3 nrd=0.0008141 nrs=0.0008141 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_generic_po.sym} 720 440 0 0 {name=Rs0 W=1 L=1.1007 model=res_generic_po spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 440 0 0 {name=Mw0 L=0.15 W=712.3 nf=64 mult=1 ad=103.3 pd=730.9 as=106.5 ps=753.7 nrd=0.0004071 nrs=0.0004071 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1440 440 0 0 {name=Rfix W=2 L=97.27 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 50 1 0 {name=l1 sig_type=std_logic lab=r1}
 C {lab_pin.sym} 0 -50 3 0 {name=l2 sig_type=std_logic lab=top}
 C {lab_pin.sym} -40 0 0 0 {name=l3 sig_type=std_logic lab=vss}
@@ -127,8 +127,8 @@ C {lab_pin.sym} 1120 440 2 0 {name=l46 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1440 490 1 0 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1440 390 3 0 {name=l48 sig_type=std_logic lab=r7}
 C {lab_pin.sym} 1400 440 0 0 {name=l49 sig_type=std_logic lab=vss}
-T {64 r, r = 57.65 ohm} -60 60 0 0 0.2 0.2 {}
-T {Ron near 0.05 of its segment} 300 60 0 0 0.2 0.2 {}
+T {64 r, r = 56.2 ohm} -60 60 0 0 0.2 0.2 {}
+T {Ron near 0.02 of its segment, so supply and temperature move code 127 little} 300 60 0 0 0.2 0.2 {}
 T {32 r} 660 60 0 0 0.2 0.2 {}
 T {equal fingers, so Ron scales with the segment} 1020 60 0 0 0.2 0.2 {}
 T {16 r} 1380 60 0 0 0.2 0.2 {}
@@ -136,4 +136,4 @@ T {8 r, head included} 300 280 0 0 0.2 0.2 {}
 T {4 r, too short for res_high_po} 1020 280 0 0 0.2 0.2 {}
 T {2 r} -60 500 0 0 0.2 0.2 {}
 T {1 r} 660 500 0 0 0.2 0.2 {}
-T {275 r, b - 127 = 275} 1380 500 0 0 0.2 0.2 {}
+T {285 r, b - 127 = 285} 1380 500 0 0 0.2 0.2 {}
