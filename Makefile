@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CONFIG := signoff/hoiro.toml
 LEAVES := hoiro_divider hoiro_v2i hoiro_trimres hoiro_mirror hoiro_caps hoiro_comparator hoiro_logic
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
-BENCHES := trim drift supply mismatch jitter startup current trimmed fullrange loop
+BENCHES := $(shell awk '/^\[\[/ {bench = ($$0 == "[[bench]]")} bench && /^name = / {gsub(/"/, "", $$3); print $$3}' $(CONFIG))
 CORNERS := tt ss_cold ff_hot
 BENCH ?= trim
 CORNER ?= tt

@@ -108,3 +108,15 @@ runs at 4 uA, which keeps the junction leakage of the wider resistor near 0.2%, 
 was widened to (275 + code)/(402 - code), whose largest nominal step is 0.61%. The trim
 bench then gave 0.535 to 1.062 MHz at ss_cold and 0.946 to 1.869 MHz at ff_hot, with the
 largest step 0.57%.
+
+Switch resistance at code 127
+-----------------------------
+
+The supply bench at codes 0 and 127 gave 0.08% and 0.59% at tt. At code 127 every trim
+switch is closed, and their on-resistance, 0.05 of each segment, added 2.3% to R without the
+matching term in the divider that cancels it at code 64. The gate drive follows vdd, so R
+moved by about 0.5% across the supply. The trim switches now carry 0.02 of their segments
+and the divider switches 0.04. Code 127 then gave 0.39% (supply_ends, tt) and its drift fell
+from 1.97% to 1.67% (drift_ends, tt). The smaller switch resistance steepened the steps at
+the ends of the range to 0.595% at ss_cold, so the law was moved back to
+(285 + code)/(412 - code), which gives at most 0.58% at every corner.

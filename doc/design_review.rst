@@ -103,7 +103,7 @@ covers it. A case whose part is not built yet is listed in ``signoff/pending``.
        divider and trim resistor. A part trimmed near code 13 or 113 is not covered.
      - medium
      - Both sections keep their switch resistance near a fixed share of each segment
-       (0.08 in the divider, 0.05 in the trim resistor). Drift and supply also run at
+       (0.04 in the divider, 0.02 in the trim resistor). Drift and supply also run at
        codes 0 and 127, as rows of the project's own.
      - supply_ends and drift_ends benches, every corner
    * - 14
@@ -113,7 +113,7 @@ covers it. A case whose part is not built yet is listed in ``signoff/pending``.
      - The kit's own corners already showed it: with 0.42 um res_generic_nd, which hardly
        moves at the corners, code 127 gave 0.977 MHz at ss_cold. The res_generic_nd is now
        1.5 um wide and follows the poly corners to within about 7%, and the trim law was
-       widened to (275 + code)/(402 - code). The coarse select and the bench with split
+       widened to (285 + code)/(412 - code). The coarse select and the bench with split
        resistor corners are not built.
      - trim bench at every corner; the split-corner bench is pending
    * - 15

@@ -141,36 +141,36 @@ C {opin.sym} -200 -480 0 0 {name=p18 lab=vth sim_pinnumber=18}
 C {opin.sym} -200 -440 0 0 {name=p19 lab=vi sim_pinnumber=19}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=Mhdr L=0.5 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 360 0 0 0 {name=Rrtop W=1 L=1160.8 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 720 0 0 0 {name=Rrmid W=1 L=134.95 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_generic_nd.sym} 1080 0 0 0 {name=Rb6 W=1.5 L=54.44 model=res_generic_nd spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 0 0 0 {name=Msb6 L=0.15 W=4.645 nf=1 mult=1 ad=1.347 pd=9.87 as=1.347 ps=9.87 nrd=0.06243 nrs=0.06243 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_generic_nd.sym} 0 220 0 0 {name=Rb5 W=1.5 L=27.22 model=res_generic_nd spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 360 220 0 0 {name=Msb5 L=0.15 W=9.29 nf=2 mult=1 ad=1.347 pd=9.87 as=2.694 ps=19.74 nrd=0.03122 nrs=0.03122 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_generic_nd.sym} 720 220 0 0 {name=Rb4 W=1.5 L=13.61 model=res_generic_nd spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 220 0 0 {name=Msb4 L=0.15 W=18.58 nf=4 mult=1 ad=2.694 pd=19.74 as=4.041 ps=29.61 nrd=0.01561 nrs=0.01561 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_generic_nd.sym} 1440 220 0 0 {name=Rb3 W=1.5 L=6.805 model=res_generic_nd spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=Msb3 L=0.15 W=37.16 nf=8 mult=1 ad=5.388 pd=39.48 as=6.735 ps=49.35 nrd=0.007804 nrs=0.007804 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_generic_nd.sym} 360 440 0 0 {name=Rb2 W=1.5 L=3.402 model=res_generic_nd spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 720 440 0 0 {name=Msb2 L=0.15 W=74.32 nf=16 mult=1 ad=10.78 pd=78.96 as=12.12 ps=88.83 nrd=0.003902 nrs=0.003902 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_generic_nd.sym} 1080 440 0 0 {name=Rb1 W=1.5 L=1.701 model=res_generic_nd spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 440 0 0 {name=Msb1 L=0.15 W=148.6 nf=32 mult=1 ad=21.55 pd=157.9 as=22.89 ps=167.7 nrd=0.001952 nrs=0.001952 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_generic_nd.sym} 0 660 0 0 {name=Rb0 W=1.5 L=0.8506 model=res_generic_nd spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 360 660 0 0 {name=Msb0 L=0.15 W=297.3 nf=64 mult=1 ad=43.11 pd=315.9 as=44.46 ps=325.7 nrd=0.0009754 nrs=0.0009754 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_generic_nd.sym} 720 660 0 0 {name=Ra6 W=1.5 L=54.44 model=res_generic_nd spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 660 0 0 {name=Msa6 L=0.15 W=4.645 nf=1 mult=1 ad=1.347 pd=9.87 as=1.347 ps=9.87 nrd=0.06243 nrs=0.06243 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_generic_nd.sym} 1440 660 0 0 {name=Ra5 W=1.5 L=27.22 model=res_generic_nd spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 0 880 0 0 {name=Msa5 L=0.15 W=9.29 nf=2 mult=1 ad=1.347 pd=9.87 as=2.694 ps=19.74 nrd=0.03122 nrs=0.03122 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_generic_nd.sym} 360 880 0 0 {name=Ra4 W=1.5 L=13.61 model=res_generic_nd spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 720 880 0 0 {name=Msa4 L=0.15 W=18.58 nf=4 mult=1 ad=2.694 pd=19.74 as=4.041 ps=29.61 nrd=0.01561 nrs=0.01561 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_generic_nd.sym} 1080 880 0 0 {name=Ra3 W=1.5 L=6.805 model=res_generic_nd spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 880 0 0 {name=Msa3 L=0.15 W=37.16 nf=8 mult=1 ad=5.388 pd=39.48 as=6.735 ps=49.35 nrd=0.007804 nrs=0.007804 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_generic_nd.sym} 0 1100 0 0 {name=Ra2 W=1.5 L=3.402 model=res_generic_nd spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 360 1100 0 0 {name=Msa2 L=0.15 W=74.32 nf=16 mult=1 ad=10.78 pd=78.96 as=12.12 ps=88.83 nrd=0.003902 nrs=0.003902 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_generic_nd.sym} 720 1100 0 0 {name=Ra1 W=1.5 L=1.701 model=res_generic_nd spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 1100 0 0 {name=Msa1 L=0.15 W=148.6 nf=32 mult=1 ad=21.55 pd=157.9 as=22.89 ps=167.7 nrd=0.001952 nrs=0.001952 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_generic_nd.sym} 1440 1100 0 0 {name=Ra0 W=1.5 L=0.8506 model=res_generic_nd spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1320 0 0 {name=Msa0 L=0.15 W=297.3 nf=64 mult=1 ad=43.11 pd=315.9 as=44.46 ps=325.7 nrd=0.0009754 nrs=0.0009754 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_generic_nd.sym} 360 1320 0 0 {name=Rafix W=1.5 L=242.4 model=res_generic_nd spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 720 0 0 0 {name=Rrmid W=1 L=139.38 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_nd.sym} 1080 0 0 0 {name=Rb6 W=1.5 L=51.61 model=res_generic_nd spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 0 0 0 {name=Msb6 L=0.15 W=4.9 nf=1 mult=1 ad=1.421 pd=10.38 as=1.421 ps=10.38 nrd=0.05918 nrs=0.05918 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_generic_nd.sym} 0 220 0 0 {name=Rb5 W=1.5 L=25.8 model=res_generic_nd spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 360 220 0 0 {name=Msb5 L=0.15 W=9.8 nf=2 mult=1 ad=1.421 pd=10.38 as=2.842 ps=20.76 nrd=0.02959 nrs=0.02959 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_generic_nd.sym} 720 220 0 0 {name=Rb4 W=1.5 L=12.9 model=res_generic_nd spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 220 0 0 {name=Msb4 L=0.15 W=19.6 nf=4 mult=1 ad=2.842 pd=20.76 as=4.263 ps=31.14 nrd=0.0148 nrs=0.0148 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_generic_nd.sym} 1440 220 0 0 {name=Rb3 W=1.5 L=6.451 model=res_generic_nd spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=Msb3 L=0.15 W=39.2 nf=8 mult=1 ad=5.684 pd=41.52 as=7.105 ps=51.9 nrd=0.007398 nrs=0.007398 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_generic_nd.sym} 360 440 0 0 {name=Rb2 W=1.5 L=3.226 model=res_generic_nd spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 720 440 0 0 {name=Msb2 L=0.15 W=78.4 nf=16 mult=1 ad=11.37 pd=83.04 as=12.79 ps=93.42 nrd=0.003699 nrs=0.003699 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_generic_nd.sym} 1080 440 0 0 {name=Rb1 W=1.5 L=1.613 model=res_generic_nd spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 440 0 0 {name=Msb1 L=0.15 W=156.8 nf=32 mult=1 ad=22.74 pd=166.1 as=24.16 ps=176.5 nrd=0.001849 nrs=0.001849 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_generic_nd.sym} 0 660 0 0 {name=Rb0 W=1.5 L=0.8064 model=res_generic_nd spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 360 660 0 0 {name=Msb0 L=0.15 W=313.6 nf=64 mult=1 ad=45.47 pd=332.2 as=46.89 ps=342.5 nrd=0.0009247 nrs=0.0009247 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_generic_nd.sym} 720 660 0 0 {name=Ra6 W=1.5 L=51.61 model=res_generic_nd spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 660 0 0 {name=Msa6 L=0.15 W=4.9 nf=1 mult=1 ad=1.421 pd=10.38 as=1.421 ps=10.38 nrd=0.05918 nrs=0.05918 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_generic_nd.sym} 1440 660 0 0 {name=Ra5 W=1.5 L=25.8 model=res_generic_nd spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 880 0 0 {name=Msa5 L=0.15 W=9.8 nf=2 mult=1 ad=1.421 pd=10.38 as=2.842 ps=20.76 nrd=0.02959 nrs=0.02959 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_generic_nd.sym} 360 880 0 0 {name=Ra4 W=1.5 L=12.9 model=res_generic_nd spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 720 880 0 0 {name=Msa4 L=0.15 W=19.6 nf=4 mult=1 ad=2.842 pd=20.76 as=4.263 ps=31.14 nrd=0.0148 nrs=0.0148 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_generic_nd.sym} 1080 880 0 0 {name=Ra3 W=1.5 L=6.451 model=res_generic_nd spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 880 0 0 {name=Msa3 L=0.15 W=39.2 nf=8 mult=1 ad=5.684 pd=41.52 as=7.105 ps=51.9 nrd=0.007398 nrs=0.007398 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_generic_nd.sym} 0 1100 0 0 {name=Ra2 W=1.5 L=3.226 model=res_generic_nd spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 360 1100 0 0 {name=Msa2 L=0.15 W=78.4 nf=16 mult=1 ad=11.37 pd=83.04 as=12.79 ps=93.42 nrd=0.003699 nrs=0.003699 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_generic_nd.sym} 720 1100 0 0 {name=Ra1 W=1.5 L=1.613 model=res_generic_nd spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 1100 0 0 {name=Msa1 L=0.15 W=156.8 nf=32 mult=1 ad=22.74 pd=166.1 as=24.16 ps=176.5 nrd=0.001849 nrs=0.001849 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_generic_nd.sym} 1440 1100 0 0 {name=Ra0 W=1.5 L=0.8064 model=res_generic_nd spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1320 0 0 {name=Msa0 L=0.15 W=313.6 nf=64 mult=1 ad=45.47 pd=332.2 as=46.89 ps=342.5 nrd=0.0009247 nrs=0.0009247 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_generic_nd.sym} 360 1320 0 0 {name=Rafix W=1.5 L=229.8 model=res_generic_nd spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 720 1320 0 0 {name=Ccth model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 1320 0 0 {name=Ccvi model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 20 50 1 0 {name=l1 sig_type=std_logic lab=top}
@@ -290,8 +290,8 @@ C {lab_pin.sym} 1080 1270 3 0 {name=l114 sig_type=std_logic lab=vi}
 C {lab_pin.sym} 1080 1370 1 0 {name=l115 sig_type=std_logic lab=vss}
 T {power-down header, Ron far below 0.38 Mohm} -60 60 0 0 0.2 0.2 {}
 T {sets 4 uA and vth = 0.16 vdd} 300 60 0 0 0.2 0.2 {}
-T {0.615 of the string below vth, minimax share for drift} 660 60 0 0 0.2 0.2 {}
-T {64 u, u = 67.3 ohm, 1.5 um wide to track the poly corners} 1020 60 0 0 0.2 0.2 {}
+T {0.635 of the string below vth, balances the drift at both ends} 660 60 0 0 0.2 0.2 {}
+T {64 u, u = 63.8 ohm, 1.5 um wide to track the poly corners} 1020 60 0 0 0.2 0.2 {}
 T {Ron near 0.04 of its segment, small at codes far from 64} 1380 60 0 0 0.2 0.2 {}
 T {32 u} -60 280 0 0 0.2 0.2 {}
 T {equal fingers, so Ron scales with the segment} 300 280 0 0 0.2 0.2 {}

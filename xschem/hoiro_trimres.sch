@@ -63,21 +63,21 @@ C {ipin.sym} -200 -560 0 0 {name=p6 lab=t3 sim_pinnumber=6}
 C {ipin.sym} -200 -520 0 0 {name=p7 lab=t4 sim_pinnumber=7}
 C {ipin.sym} -200 -480 0 0 {name=p8 lab=t5 sim_pinnumber=8}
 C {ipin.sym} -200 -440 0 0 {name=p9 lab=t6 sim_pinnumber=9}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=Rs6 W=2 L=20.886 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 360 0 0 0 {name=Mw6 L=0.15 W=11.13 nf=1 mult=1 ad=3.228 pd=22.84 as=3.228 ps=22.84 nrd=0.02606 nrs=0.02606 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 720 0 0 0 {name=Rs5 W=2 L=9.827 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 0 0 0 {name=Mw5 L=0.15 W=22.26 nf=2 mult=1 ad=3.228 pd=22.84 as=6.455 ps=45.68 nrd=0.01303 nrs=0.01303 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 1440 0 0 0 {name=Rs4 W=2 L=4.297 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=Mw4 L=0.15 W=44.52 nf=4 mult=1 ad=6.455 pd=45.68 as=9.683 ps=68.52 nrd=0.006514 nrs=0.006514 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 360 220 0 0 {name=Rs3 W=2 L=1.5316 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 720 220 0 0 {name=Mw3 L=0.15 W=89.04 nf=8 mult=1 ad=12.91 pd=91.36 as=16.14 ps=114.2 nrd=0.003257 nrs=0.003257 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_generic_po.sym} 1080 220 0 0 {name=Rs2 W=1 L=4.4026 model=res_generic_po spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 220 0 0 {name=Mw2 L=0.15 W=178.1 nf=16 mult=1 ad=25.82 pd=182.7 as=29.05 ps=205.6 nrd=0.001628 nrs=0.001628 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_generic_po.sym} 0 440 0 0 {name=Rs1 W=1 L=2.2013 model=res_generic_po spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 360 440 0 0 {name=Mw1 L=0.15 W=356.2 nf=32 mult=1 ad=51.65 pd=365.5 as=54.88 ps=388.3 nrd=0.0008141 nrs=0.0008141 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_generic_po.sym} 720 440 0 0 {name=Rs0 W=1 L=1.1007 model=res_generic_po spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 440 0 0 {name=Mw0 L=0.15 W=712.3 nf=64 mult=1 ad=103.3 pd=730.9 as=106.5 ps=753.7 nrd=0.0004071 nrs=0.0004071 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 1440 440 0 0 {name=Rfix W=2 L=97.27 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=Rs6 W=2 L=19.812 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 360 0 0 0 {name=Mw6 L=0.15 W=11.69 nf=1 mult=1 ad=3.39 pd=23.96 as=3.39 ps=23.96 nrd=0.02481 nrs=0.02481 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 720 0 0 0 {name=Rs5 W=2 L=9.2893 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 0 0 0 {name=Mw5 L=0.15 W=23.38 nf=2 mult=1 ad=3.39 pd=23.96 as=6.78 ps=47.92 nrd=0.0124 nrs=0.0124 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1440 0 0 0 {name=Rs4 W=2 L=4.0279 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=Mw4 L=0.15 W=46.76 nf=4 mult=1 ad=6.78 pd=47.92 as=10.17 ps=71.88 nrd=0.006202 nrs=0.006202 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 360 220 0 0 {name=Rs3 W=2 L=1.3973 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 720 220 0 0 {name=Mw3 L=0.15 W=93.52 nf=8 mult=1 ad=13.56 pd=95.84 as=16.95 ps=119.8 nrd=0.003101 nrs=0.003101 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_generic_po.sym} 1080 220 0 0 {name=Rs2 W=1 L=4.1888 model=res_generic_po spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 220 0 0 {name=Mw2 L=0.15 W=187 nf=16 mult=1 ad=27.11 pd=191.6 as=30.5 ps=215.6 nrd=0.001551 nrs=0.001551 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_generic_po.sym} 0 440 0 0 {name=Rs1 W=1 L=2.0944 model=res_generic_po spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 360 440 0 0 {name=Mw1 L=0.15 W=374.1 nf=32 mult=1 ad=54.24 pd=383.4 as=57.63 ps=407.3 nrd=0.0007752 nrs=0.0007752 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_generic_po.sym} 720 440 0 0 {name=Rs0 W=1 L=1.0472 model=res_generic_po spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 440 0 0 {name=Mw0 L=0.15 W=748.2 nf=64 mult=1 ad=108.5 pd=766.8 as=111.9 ps=790.7 nrd=0.0003876 nrs=0.0003876 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1440 440 0 0 {name=Rfix W=2 L=92.49 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 50 1 0 {name=l1 sig_type=std_logic lab=r1}
 C {lab_pin.sym} 0 -50 3 0 {name=l2 sig_type=std_logic lab=top}
 C {lab_pin.sym} -40 0 0 0 {name=l3 sig_type=std_logic lab=vss}
@@ -127,7 +127,7 @@ C {lab_pin.sym} 1120 440 2 0 {name=l46 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1440 490 1 0 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1440 390 3 0 {name=l48 sig_type=std_logic lab=r7}
 C {lab_pin.sym} 1400 440 0 0 {name=l49 sig_type=std_logic lab=vss}
-T {64 r, r = 56.2 ohm} -60 60 0 0 0.2 0.2 {}
+T {64 r, r = 53.5 ohm} -60 60 0 0 0.2 0.2 {}
 T {Ron near 0.02 of its segment, so supply and temperature move code 127 little} 300 60 0 0 0.2 0.2 {}
 T {32 r} 660 60 0 0 0.2 0.2 {}
 T {equal fingers, so Ron scales with the segment} 1020 60 0 0 0.2 0.2 {}

@@ -32,14 +32,14 @@ one edge through comparator and logic. The supply cancels in the tap ratio.
 | --- | --- |
 | hoiro_divider | res_high_po top and middle, two complementary binary-weighted res_generic_nd sections that slide the vi tap, pfet power-down header, MIM filter capacitors |
 | hoiro_v2i | five-transistor OTA with a pfet pair, nfet follower, 1 pF compensation, own bias leg |
-| hoiro_trimres | 275 r fixed plus seven binary-weighted segments, each bypassed by an nfet scaled with its segment |
+| hoiro_trimres | 285 r fixed plus seven binary-weighted segments, each bypassed by an nfet scaled with its segment |
 | hoiro_mirror | pfet low-voltage cascode mirror with a series-resistor cascode bias, outputs to C1 and C2 |
 | hoiro_caps | two 8 pF cap_mim_m3_1 capacitors with nfet reset switches |
 | hoiro_comparator | input swap switches, pfet preamplifier with clamped nfet load, gain stage, inverters, output polarity swap |
 | hoiro_logic | sky130_fd_sc_hd toggle flip-flop, blanking, break-before-make phases, trim buffers, clock buffer |
 
 The leaves are xschem schematics in `xschem/`. The top level `spice/hoiro.spice` joins them
-with estimated wire loads. The trim law is f proportional to (275 + code)/(402 - code): the
+with estimated wire loads. The trim law is f proportional to (285 + code)/(412 - code): the
 code moves vi up the divider and shortens R at the same time.
 
 ## Ports
