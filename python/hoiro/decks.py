@@ -7,8 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import post
-from .waveform import CircuitError, MeasureError
+from . import cli, post
+from .waveform import MeasureError
 
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector|Unable to open", re.M)
 
@@ -50,21 +50,16 @@ def main(argv=None):
     parser.add_argument("bench", choices=sorted(post.BENCHES))
     parser.add_argument("decks", nargs="+")
     args = parser.parse_args(argv)
-    try:
+
+    def measure():
         folder = Path(environment("SIGNOFF_DIR"))
         header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
         vdd = float(environment("SIGNOFF_VDD"))
         for deck in args.decks:
             simulate(deck, folder, header, netlist)
         post.BENCHES[args.bench](folder, vdd)
-    except CircuitError as error:
-        print(f"note: the circuit failed: {error}")
-        for name in post.FIGURES[args.bench]:
-            print(f"{name} = nan")
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+
+    return cli.run(measure, post.FIGURES[args.bench])
 
 
 if __name__ == "__main__":

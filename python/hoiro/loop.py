@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import cli
 from .waveform import MeasureError
 
 CODES = (0, 127)
@@ -154,12 +155,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
-    try:
-        analyse(args.dir)
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return cli.run(lambda: analyse(args.dir))
 
 
 if __name__ == "__main__":

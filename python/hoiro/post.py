@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import cli
 from .waveform import CircuitError, MeasureError, check_alternation, crossings, read, settled_frequency
 
 SETTLED = 5e-4
@@ -164,17 +165,7 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    try:
-        BENCHES[args.bench](Path(args.dir), vdd)
-    except CircuitError as error:
-        # Report the circuit's failure as a figure with no value, so the row fails rather than errs.
-        print(f"note: the circuit failed: {error}")
-        for name in FIGURES[args.bench]:
-            print(f"{name} = nan")
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return cli.run(lambda: BENCHES[args.bench](Path(args.dir), vdd), FIGURES[args.bench])
 
 
 if __name__ == "__main__":

@@ -1,0 +1,26 @@
+"""Exit codes of the measurement scripts"""
+
+import sys
+
+from .waveform import CircuitError, MeasureError
+
+
+def run(action, figures=()):
+    """Run a measurement. A MeasureError becomes a message on stderr and exit code 1.
+
+    A CircuitError, with figures given, prints each of them without a value, so the row that
+    reads it fails rather than errs: the bench ran, and the circuit did not do its job.
+    """
+    try:
+        action()
+    except CircuitError as error:
+        if not figures:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        print(f"note: the circuit failed: {error}")
+        for name in figures:
+            print(f"{name} = nan")
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
