@@ -120,3 +120,14 @@ and the divider switches 0.04. Code 127 then gave 0.39% (supply_ends, tt) and it
 from 1.97% to 1.67% (drift_ends, tt). The smaller switch resistance steepened the steps at
 the ends of the range to 0.595% at ss_cold, so the law was moved back to
 (285 + code)/(412 - code), which gives at most 0.58% at every corner.
+
+Comparator delay over supply
+----------------------------
+
+The comparator delay bench drives the comparator from a real ramp (mirror into an 8 pF
+capacitor) in both phases. With the clamped preamplifier, tdA + tdB moves by 2.60 ns at tt,
+4.28 ns at ss_cold and 1.74 ns at ff_hot between 1.62 and 1.98 V, against the 2.5 ns budget
+(comparator_delay bench). The first cut, with an unclamped mirror load, moved by about 6.5 ns
+at tt in the whole oscillator. The whole oscillator still meets its supply row at every
+corner (0.26% at tt, 0.30% at ss_cold), because the 8 pF ramps make the period longer than
+the budget assumed. The row stays open until the comparator is resized.

@@ -28,16 +28,16 @@ covers it. A case whose part is not built yet is listed in ``signoff/pending``.
      - high
      - The pair sits in its own n-well tied to its sources, the tail is one plain pfet, and
        vth is 0.16 vdd.
-     - supply bench at ss_cold. The comparator DC bench that shows the tail's margin at the
-       trip is not built yet (pending).
+     - comparator_tail bench (row comparator_tail_margin, at least 0.15 V at the trip) and
+       supply bench, every corner
    * - 3
      - A preamplifier whose mirror load swings rail to rail needs about 17 ns on a
        0.6 mV/ns ramp, and 2 td then moves by several ns over supply.
      - high
      - A 150 kohm clamp joins the two preamplifier loads, and the gain stage has a small
        cascoded load. The first cut without them moved 2 td by 6.5 ns from 1.62 to 1.98 V.
-     - supply bench, every corner. The comparator delay bench on a ramp is not built yet
-       (pending).
+     - comparator_delay bench on real ramps at 1.62, 1.8 and 1.98 V (row
+       comparator_delay_shift, at most 2.5 ns) and supply bench, every corner
    * - 4
      - If a capacitor is reset before the comparator lets go of it, the comparator trips
        again and the flip-flop toggles twice.
