@@ -43,7 +43,8 @@ xref vdd 0 vth vi rs pcas pbias ich1 ich2 reference
 
 * timing capacitors, C1 released in phase A and C2 in phase B
 * Each ramp starts from reset well before the swap, so the comparator has settled when
-* the ramp reaches vth, as it has in the oscillator.
+* the ramp reaches vth, as it has in the oscillator. t_close is written out because
+* ngspice drops the parentheses of a sum in braces inside a B-source expression.
 .param t_release_a=100n t_swap=1.3u t_close=1.303u t_release_b=1.4u
 brst1 rst1_src 0 v = v(vdd) * (1 - min(1, max(0, (time - {t_release_a}) / 1n)) + min(1, max(0, (time - {t_close}) / 1n)))
 brst2 rst2_src 0 v = v(vdd) * (1 - min(1, max(0, (time - {t_release_b}) / 1n)))

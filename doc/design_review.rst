@@ -131,11 +131,12 @@ covers it. A case whose part is not built yet is listed in ``signoff/pending``.
      - The comparator output is gated by a ready signal that falls one blanking time after
        each toggle and rises again one blanking time later. While cmp stays high, the gate
        keeps making rising edges, so the flip-flop toggles until a fresh capacitor is on
-       the comparator. With the gate fed by en in place of ready, the power-up bench showed
-       no clock edge at all after the ramp.
+       the comparator. With the gate fed by en in place of ready, an earlier sizing showed
+       no clock edge at all after the ramp, but the final one starts anyway, because the
+       waking comparator makes a rising edge of its own.
      - powerup bench (supply ramp from 0.9 V over 20 us, en high, both flip-flop states,
-       released capacitor at 0.4 V), every corner, and the planted fault
-       logic_gate_without_blanking
+       released capacitor at 0.4 V), every corner. The planted fault
+       logic_gate_without_blanking is not caught yet and is listed as pending.
    * - 17
      - res_generic_pd breaks Kirchhoff's current law by about 1 uA in ngspice, through its
        parasitic diode model, so a 1 uA divider of it gave vi 30% off.

@@ -1,18 +1,19 @@
 """Comparator delay on real ramps and tail headroom at the trip"""
 
 import argparse
-import math
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from .waveform import MeasureError, crossings, read
+from .cli import run
+from .waveform import CircuitError, MeasureError, crossings, read
 
 SUPPLIES = (1.62, 1.80, 1.98)
 SUPPLY_TOLERANCE = 1e-3
 MAX_DELAY = 100e-9
+FIGURES = {"delay": ["delay_sum_ns", "delay_shift_ns"], "tail": ["tail_vsd_v"]}
 
 
 def label(supply):
@@ -53,16 +54,16 @@ def edge_delay(time, ramp, threshold, output, level, window, phase):
     # find the ramp crossing vth
     trips = inside(crossings(time, ramp - threshold, 0.0, "rise"))
     if len(trips) != 1:
-        raise MeasureError(f"phase {phase}: the ramp crosses vth {len(trips)} times")
+        raise CircuitError(f"phase {phase}: the ramp crosses vth {len(trips)} times")
 
     # find the output edge
     edges = inside(crossings(time, output, level, "rise"))
     if len(edges) != 1:
-        raise MeasureError(f"phase {phase}: {len(edges)} rising output edges")
+        raise CircuitError(f"phase {phase}: {len(edges)} rising output edges")
 
     delay = edges[0] - trips[0]
     if abs(delay) > MAX_DELAY:
-        raise MeasureError(f"phase {phase}: the output edge lies {delay * 1e9:.4g} ns from the trip, so it does not answer the ramp")
+        raise CircuitError(f"phase {phase}: the output edge lies {delay * 1e9:.4g} ns from the trip, so it does not answer the ramp")
     return delay
 
 
@@ -96,7 +97,7 @@ def delay(folder, vdd):
 
         # check that the offset cancels into a real delay
         if td_a + td_b <= 0:
-            raise MeasureError(f"{path.name}: the delay sum {(td_a + td_b) * 1e9:.4g} ns is not positive")
+            raise CircuitError(f"{path.name}: the delay sum {(td_a + td_b) * 1e9:.4g} ns is not positive")
         sums[supply] = td_a + td_b
         print(f"delay_sum_{name}_ns = {sums[supply] * 1e9:.4f}")
 
@@ -117,14 +118,12 @@ def tail(folder, vdd):
     # find the trip
     trips = crossings(offset, output, supply / 2, "rise")
     if len(trips) != 1:
-        raise MeasureError(f"{path}: the output trips {len(trips)} times in the sweep")
+        raise CircuitError(f"{path}: the output trips {len(trips)} times in the sweep")
     trip = trips[0]
 
     # read the tail there
     source = float(np.interp(trip, offset, common_source))
     vsd = supply - source
-    if not math.isfinite(vsd):
-        raise MeasureError(f"{path}: the tail voltage is not finite")
     print(f"trip_offset_mv = {trip * 1e3:.4f}")
     print(f"vth_v = {float(np.interp(trip, offset, threshold)):.5f}")
     print(f"common_source_v = {source:.5f}")
@@ -132,27 +131,27 @@ def tail(folder, vdd):
     return vsd
 
 
+def corner_vdd(given):
+    """The corner's supply, from --vdd or SIGNOFF_VDD."""
+    if given is not None:
+        return given
+    text = os.environ.get("SIGNOFF_VDD")
+    if text is None:
+        raise MeasureError("no corner supply: give --vdd or set SIGNOFF_VDD")
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_VDD is not a number: {text!r}") from None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("measure", choices=("delay", "tail"))
+    parser.add_argument("measure", choices=sorted(FIGURES))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float, default=None, help="the corner's supply, SIGNOFF_VDD if not given")
     args = parser.parse_args(argv)
-    try:
-        vdd = args.vdd
-        if vdd is None:
-            text = os.environ.get("SIGNOFF_VDD")
-            if text is None:
-                raise MeasureError("no corner supply: give --vdd or set SIGNOFF_VDD")
-            try:
-                vdd = float(text)
-            except ValueError:
-                raise MeasureError(f"SIGNOFF_VDD is not a number: {text!r}") from None
-        {"delay": delay, "tail": tail}[args.measure](args.dir, vdd)
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    measure = {"delay": delay, "tail": tail}[args.measure]
+    return run(lambda: measure(args.dir, corner_vdd(args.vdd)), FIGURES[args.measure])
 
 
 if __name__ == "__main__":
