@@ -125,9 +125,23 @@ Comparator delay over supply
 ----------------------------
 
 The comparator delay bench drives the comparator from a real ramp (mirror into an 8 pF
-capacitor) in both phases. With the clamped preamplifier, tdA + tdB moves by 2.60 ns at tt,
-4.28 ns at ss_cold and 1.74 ns at ff_hot between 1.62 and 1.98 V, against the 2.5 ns budget
-(comparator_delay bench). The first cut, with an unclamped mirror load, moved by about 6.5 ns
-at tt in the whole oscillator. The whole oscillator still meets its supply row at every
-corner (0.26% at tt, 0.30% at ss_cold), because the 8 pF ramps make the period longer than
-the budget assumed. The row stays open until the comparator is resized.
+capacitor) in both phases. With the 150 kohm clamp and a 10 uA tail, tdA + tdB moved by
+2.60 ns at tt, 4.28 ns at ss_cold and 1.74 ns at ff_hot between 1.62 and 1.98 V, against the
+2.5 ns budget, and the comparator's share of the jitter estimate was 0.77 ns at tt. The
+attempts, each with the shift at tt and ss_cold (comparator_delay bench):
+
+1. A 300 kohm clamp gave 2.47 and 3.72 ns, and 600 kohm gave 2.35 and 3.35 ns with the
+   comparator jitter down to 0.31 ns. 1.2 Mohm gave 4.12 and 5.36 ns.
+2. Twice the gain-stage load current gave 2.10 and 3.07 ns, and a 2/0.5 um gain stage
+   1.82 and 2.69 ns.
+3. Twice the tail current gave 1.67 and 2.40 ns. A 50 fF MIM capacitor on d2 lowered the
+   noise but added a lag that moves with supply (3.65 and 4.77 ns), so it was dropped.
+4. A 24/0.75 um pair and 4/8 um loads with a 1/1 um gain stage gave 0.39, 1.36 and 1.08 ns
+   at tt, ss_cold and ff_hot, with 0.199 V left across the tail at the trip at ss_cold.
+
+The last met the row at every corner, drew about 14 uA more, cut the comparator's jitter term
+to 0.30 ns at tt and lowered f at code 64 by 0.35%. It was not adopted. In the trim bench at
+ff_hot it toggled twice during start-up (half periods of 21 ns and 4 ns at code 127),
+because a narrow glitch of cmp clocks the flip-flop without a full-width pulse through the
+blanking RC, so the blanking never starts. The blanking must start on the phase change
+itself before this comparator can be used, and the row stays open until then.

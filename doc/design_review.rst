@@ -35,7 +35,10 @@ covers it. A case whose part is not built yet is listed in ``signoff/pending``.
        0.6 mV/ns ramp, and 2 td then moves by several ns over supply.
      - high
      - A 150 kohm clamp joins the two preamplifier loads, and the gain stage has a small
-       cascoded load. The first cut without them moved 2 td by 6.5 ns from 1.62 to 1.98 V.
+       cascoded load. The first cut without the clamp moved 2 td by about 6.5 ns from 1.62
+       to 1.98 V in the whole oscillator. The comparator delay bench still shows more than
+       2.5 ns at tt and ss_cold; a resized comparator that meets it needs blanking that
+       starts on the phase change (doc/design_notes.rst).
      - comparator_delay bench on real ramps at 1.62, 1.8 and 1.98 V (row
        comparator_delay_shift, at most 2.5 ns) and supply bench, every corner
    * - 4
