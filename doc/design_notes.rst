@@ -125,9 +125,9 @@ Comparator delay over supply
 ----------------------------
 
 The comparator delay bench drives the comparator from a real ramp (mirror into an 8 pF
-capacitor) in both phases. With the 150 kohm clamp and a 10 uA tail, tdA + tdB moved by
+capacitor) in both phases. With the 150 kohm clamp and a 10 uA tail, tdA + tdB moves by
 2.60 ns at tt, 4.28 ns at ss_cold and 1.74 ns at ff_hot between 1.62 and 1.98 V, against the
-2.5 ns budget, and the comparator's share of the jitter estimate was 0.77 ns at tt. The
+2.5 ns budget, and the comparator's share of the jitter estimate is 0.77 ns at tt. The
 attempts, each with the shift at tt and ss_cold (comparator_delay bench):
 
 1. A 300 kohm clamp gave 2.47 and 3.72 ns, and 600 kohm gave 2.35 and 3.35 ns with the

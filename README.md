@@ -54,7 +54,44 @@ code moves vi up the divider and shortens R at the same time.
 
 ## Results
 
-RESULTS_TABLE
+The table holds the worst figure of each row at each corner, from one whole run of
+`signoff run signoff/hoiro.toml` in CI on commit 120f009 (2026-12-23), on the schematic
+netlists with estimated wire loads. No layout is extracted yet. The bench of each row is the
+first part of its figure in `signoff/hoiro.limits.toml` and `signoff/hoiro.toml`. An empty
+cell is a row that runs at the typical corner only. The jitter figure is an estimate from
+.noise runs, because ngspice has no periodic noise analysis.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- | --- |
+| trim_code0 | at most 0.95 MHz | 0.6968 | 0.5239 | 0.946 |
+| trim_code127 | at least 1.05 MHz | 1.402 | 1.055 | 1.888 |
+| trim_step | at most 0.6 % | 0.5715 | 0.5769 | 0.575 |
+| temperature_drift | at most 2 % | 1.38 | 1.549 | 1.407 |
+| temperature_drift_stretch (stretch) | at most 1 % | 1.38 | 1.549 | 1.407 |
+| supply_sensitivity | at most 0.5 % | 0.2202 | 0.292 | 0.1913 |
+| comparator_mismatch | at most 0.1 % | 0.00889 |  |  |
+| period_jitter | at most 1 ns rms | 1.105 | 1.375 | 0.8817 |
+| period_jitter_stretch (stretch) | at most 0.3 ns rms | 1.105 | 1.375 | 0.8817 |
+| startup | at most 5 us | 3.044 | 4.695 | 2.015 |
+| supply_current | at most 80 uA | 35.12 |  |  |
+| trimmed_accuracy | at most 0.5 % | 0.139 | 0.2783 | 0.0492 |
+| full_range_accuracy | at most 2.5 % | 1.527 |  |  |
+| loop_phase_margin | at least 45 deg | 58.84 | 62.96 | 55.66 |
+| loop_gain_margin | at least 10 dB | 24.96 | 25.73 | 24.85 |
+| supply_sensitivity_code_ends | at most 0.5 % | 0.3779 | 0.4521 | 0.3689 |
+| temperature_drift_code_ends | at most 2 % | 1.593 | 1.731 | 1.856 |
+| comparator_delay_shift | at most 2.5 ns | 2.596 | 4.283 | 1.741 |
+| comparator_tail_margin | at least 0.15 V | 0.5336 | 0.2626 | 0.8486 |
+| powerup_start | at most 5 us | 1.568 | 2.066 | 1.393 |
+
+The verdict of that run is `SIGNOFF OPEN`: period_jitter (ss_cold and tt) and
+comparator_delay_shift (tt and ss_cold) miss their limits, the model, calibration engine and
+flow rows have no bench yet, and one planted fault is not caught. Each stands in
+`signoff/pending` with its reason. The mismatch row ran 30 samples at tt.
+
+Times measured in that run: the whole `signoff run`, faults included, took 1010 s of wall
+time on 8 cores. One whole-oscillator transient of 8 us (enable, start-up and about five
+periods at tt, current bench) took 26 s of one core while eight runs shared the machine.
 
 ## Running it
 
