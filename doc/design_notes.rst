@@ -2,8 +2,9 @@ Design notes
 ============
 
 These notes record each failure met while the first cut was built, with its cause and fix.
-Figures name the bench and corner that gave them. Runs were made with ``signoff sim`` on the
-schematic netlists.
+Figures name the bench and corner that gave them. Every run was made on 2026-12-23 with
+``signoff sim`` on the schematic netlists of the design as it stood at that step, so a figure
+here describes that step, not the final design. The final figures are in the README.
 
 Diffusion resistor breaks the divider
 -------------------------------------

@@ -64,8 +64,8 @@ covers it. A case whose part is not built yet is listed in ``signoff/pending``.
    * - 7
      - Start-up at ss_cold and code 0 can reach 5 us when the bias settles slowly.
      - medium
-     - The mirror gates were made small (16/1 unit) so the reference settles in about
-       1 us. The follower gate is pulled low while disabled, not held at its working
+     - The mirror unit is 32/1 um, small enough that the reference settles in about 1 us.
+       Start-up at ss_cold and code 0 is 4.70 us, close to the limit. The follower gate is pulled low while disabled, not held at its working
        level, because start-up met its row without it.
      - startup bench at code 0, every corner
    * - 8
@@ -73,7 +73,8 @@ covers it. A case whose part is not built yet is listed in ``signoff/pending``.
        of the temperature range.
      - medium
      - The res_high_po share below vth was set by a minimax calculation with the kit's
-       coefficients (0.615). The residual is about 1.4% at each end.
+       coefficients and then moved to 0.635 to balance the two ends. The drift is 1.38,
+       1.55 and 1.41% at tt, ss_cold and ff_hot.
      - drift bench, every corner. The recorded drift sweep at codes 0, 64 and 127 is not
        run yet (pending).
    * - 9
@@ -86,7 +87,8 @@ covers it. A case whose part is not built yet is listed in ``signoff/pending``.
    * - 10
      - Trim switch resistance adds to the step at the major carries.
      - medium
-     - Each switch is scaled with its segment (Ron near 0.05 of it), so the carries cancel.
+     - Each switch is scaled with its segment from equal fingers (Ron near 0.02 of the
+       segment in the trim resistor, 0.04 in the divider), so the carries cancel.
      - trim bench DC sweep of all 128 codes, every corner
    * - 11
      - The reference current is shared by both half periods, so its slow noise adds
@@ -151,5 +153,7 @@ covers it. A case whose part is not built yet is listed in ``signoff/pending``.
      - At 125 C the junction leakage of 1 um wide res_generic_nd took 1.3% of a 1 uA
        divider's current and moved the frequency by 2%.
      - high
-     - The divider runs at 2 uA and its res_generic_nd is 0.42 um wide.
+     - The divider first moved to 2 uA with 0.42 um res_generic_nd. That width does not
+       follow the poly corners (finding 14), so the final divider runs at 4 uA with
+       1.5 um res_generic_nd, about 0.2% leakage at 125 C.
      - drift bench, every corner

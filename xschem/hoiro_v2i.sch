@@ -123,6 +123,6 @@ T {2 uA tail} 1380 60 0 0 0.2 0.2 {}
 T {large pair, offset under 0.5 mV sigma} -60 280 0 0 0.2 0.2 {}
 T {sense is joined to rs at the trim resistor} 300 280 0 0 0.2 0.2 {}
 T {long load, low gm and flicker noise} 660 280 0 0 0.2 0.2 {}
-T {1 pF dominant pole, about 5 MHz unity gain} 1380 280 0 0 0.2 0.2 {}
+T {1 pF dominant pole, loop unity gain near 1.1 MHz} 1380 280 0 0 0.2 0.2 {}
 T {follower off while disabled} -60 500 0 0 0.2 0.2 {}
 T {follower, weak inversion keeps vgs low} 300 500 0 0 0.2 0.2 {}
