@@ -3,46 +3,12 @@
 .param vsup={vdd}
 vdd vdd 0 {vsup}
 
-* reference path as in the oscillator
-.subckt reference vdd vss vth vi rs pcas pbias ich1 ich2
-
-* enable and code 64, through 1 kohm
-ren vdd en 1k
-renb vss en_b 1k
-rt0 vss t0 1k
-rt1 vss t1 1k
-rt2 vss t2 1k
-rt3 vss t3 1k
-rt4 vss t4 1k
-rt5 vss t5 1k
-rt6 vdd t6 1k
-rtb0 vdd tb0 1k
-rtb1 vdd tb1 1k
-rtb2 vdd tb2 1k
-rtb3 vdd tb3 1k
-rtb4 vdd tb4 1k
-rtb5 vdd tb5 1k
-rtb6 vss tb6 1k
-
-xdivider en_b t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 vdd vss vth vi hoiro_divider
-xv2i en en_b vi rs vdd vss rs pcas hoiro_v2i
-xtrimres t0 t1 t2 t3 t4 t5 t6 rs vss hoiro_trimres
-xmirror en vdd vss pcas ich1 ich2 pbias hoiro_mirror
-
-* wire loads of the top level
-cw_vth vth vss 15f
-cw_vi vi vss 10f
-cw_rs rs vss 15f
-cw_pbias pbias vss 25f
-cw_pcas pcas vss 25f
-cw_ich1 ich1 vss 20f
-cw_ich2 ich2 vss 20f
-.ends reference
+.include benches/reference.inc
 
 * comparator at its trip point in phase A
 * Both inputs come from stimulus sources through noiseless resistors, so the run sees the
 * comparator and its bias alone. The threshold tap is judged in its own run.
-xrefa vdd 0 vth_a vi_a rs_a pcas_a pbias_a ich1_a ich2_a reference
+xrefa vdd 0 vth_a vi_a rs_a pcas_a pbias_a ich1_a ich2_a pol_a polb_a reference
 
 * both ramps in reset, vc2 idle at ground
 rrst1_a vdd rst1_a 1k
@@ -64,7 +30,7 @@ rready_a vdd ready_a 1k
 xgate_a cmp_a ready_a 0 0 vdd vdd clkint_a sky130_fd_sc_hd__and2_1
 
 * ramp output held at mid-ramp, with the comparator and the reset ramp as loads
-xrefb vdd 0 vth_b vi_b rs_b pcas_b pbias_b ich1_b ich2_b reference
+xrefb vdd 0 vth_b vi_b rs_b pcas_b pbias_b ich1_b ich2_b pol_b polb_b reference
 
 * ich1 ramping and held, ich2 in reset
 rrst1_b 0 rst1_b 1k
