@@ -18,7 +18,7 @@ rrst1 rst1_src rst1 1k
 rrst2 rst2_src rst2 1k
 cw_rst1 rst1 0 8f
 cw_rst2 rst2 0 8f
-xcaps rst1 rst2 0 ich1 ich2 hoiro_caps
+xcaps rst1 rst2 0 ich1 ich2 vdd 0 hoiro_caps
 
 * phase controls, sa falls 3 ns before sb rises, as in the logic
 bsa sa_src 0 v = v(vdd) * (1 - min(1, max(0, (time - {t_swap}) / 1n)))

@@ -10,7 +10,7 @@ xref vdd 0 vth vi rs pcas pbias ich1 ich2 pol polb reference
 * both timing capacitors in reset, as loads on the mirror
 rrst1 vdd rst1 1k
 rrst2 vdd rst2 1k
-xcaps rst1 rst2 0 ich1 ich2 hoiro_caps
+xcaps rst1 rst2 0 ich1 ich2 vdd 0 hoiro_caps
 
 * both inputs at vth, phase A, the ramp input offset by vin
 * The sweep of vin crosses the trip, so the tail is read exactly there.

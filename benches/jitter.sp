@@ -13,7 +13,7 @@ xrefa vdd 0 vth_a vi_a rs_a pcas_a pbias_a ich1_a ich2_a pol_a polb_a reference
 * both ramps in reset, vc2 idle at ground
 rrst1_a vdd rst1_a 1k
 rrst2_a vdd rst2_a 1k
-xcaps_a rst1_a rst2_a 0 ich1_a ich2_a hoiro_caps
+xcaps_a rst1_a rst2_a 0 ich1_a ich2_a vdd 0 hoiro_caps
 
 * ramp input and threshold, sa high, the logic's gate as load
 vref ref_src 0 dc {0.16 * vsup}
@@ -35,7 +35,7 @@ xrefb vdd 0 vth_b vi_b rs_b pcas_b pbias_b ich1_b ich2_b pol_b polb_b reference
 * ich1 ramping and held, ich2 in reset
 rrst1_b 0 rst1_b 1k
 rrst2_b vdd rst2_b 1k
-xcaps_b rst1_b rst2_b 0 ich1_b ich2_b hoiro_caps
+xcaps_b rst1_b rst2_b 0 ich1_b ich2_b vdd 0 hoiro_caps
 vhold ich1_b 0 dc {0.08 * vsup} ac 1
 
 * current probe, since .noise reads voltages only

@@ -16,8 +16,8 @@ rt5 0 trim5 1k
 rt6 vdd trim6 1k
 
 * two copies, one waking in each phase with its released capacitor above the threshold
-xphase_a vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 trim6 clk_a hoiro
-xphase_b vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 trim6 clk_b hoiro
+xphase_a vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 trim6 0 0 clk_a hoiro
+xphase_b vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 trim6 0 0 clk_b hoiro
 cclk_a clk_a 0 20f
 cclk_b clk_b 0 20f
 .ic v(xphase_a.xlogic.xff.a_1283_21#)=0.9 v(xphase_a.ich1)=0.4

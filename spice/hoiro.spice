@@ -1,6 +1,6 @@
 * HOIRO oscillator top level
 
-.subckt hoiro vdd vss en trim0 trim1 trim2 trim3 trim4 trim5 trim6 clk
+.subckt hoiro vdd vss en trim0 trim1 trim2 trim3 trim4 trim5 trim6 coarse0 coarse1 clk
 
 * logic and trim decode
 xlogic en cmp trim0 trim1 trim2 trim3 trim4 trim5 trim6 vdd vss clk sa sb rst1 rst2 pol polb en_b
@@ -13,7 +13,7 @@ xtrimres t0 t1 t2 t3 t4 t5 t6 rs vss hoiro_trimres
 xmirror en vdd vss pcas ich1 ich2 pbias hoiro_mirror
 
 * ramps and comparator
-xcaps rst1 rst2 vss ich1 ich2 hoiro_caps
+xcaps rst1 rst2 vss ich1 ich2 coarse0 coarse1 hoiro_caps
 xcomparator pbias pcas ich1 ich2 vth sa sb pol polb vdd vss cmp hoiro_comparator
 
 * wire loads, estimated from a first floorplan

@@ -71,11 +71,13 @@ def test_deck_includes_header_netlist_and_testbench(tmp_path):
     lines = text.split("\n")
     assert lines[1:3] == [f'.include "{tmp_path / "h.spice"}"', f'.include "{tmp_path / "c.spice"}"']
     assert f'.include "{ROOT / "spice" / "hoiro.spice"}"' in lines
-    assert "xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 trim6 clk hoiro" in lines
+    assert "xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 trim6 coarse0 coarse1 clk hoiro" in lines
     assert ".options reltol=1e-4 trtol=1 num_threads=1" in lines
     body = lines[lines.index(".control") + 1:lines.index(".endc")]
-    assert body == ["alter vcode dc = 5", "alter vdd dc = 1.62", "option temp = -40", "tran 1n 8u",
+    assert body == ["alter vcode dc = 5", "alter vcoarse dc = 1", "alter vdd dc = 1.62", "option temp = -40", "tran 1n 8u",
                     "wrdata w.txt v(clk) v(xdut.rst1) v(xdut.rst2)"]
+    body = control(5, 1.62, -40, tmp_path / "w.txt", coarse=3)
+    assert body[1] == "alter vcoarse dc = 3"
 
 
 def test_control_keeps_the_corner_temperature_and_refuses_a_bad_code(tmp_path):
@@ -83,6 +85,9 @@ def test_control_keeps_the_corner_temperature_and_refuses_a_bad_code(tmp_path):
     for code in (-1, 128):
         with pytest.raises(ValueError):
             control(code, 1.8, None, tmp_path / "w.txt")
+    for coarse in (-1, 4):
+        with pytest.raises(ValueError, match="coarse"):
+            control(64, 1.8, None, tmp_path / "w.txt", coarse=coarse)
 
 
 def test_check_log():

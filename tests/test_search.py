@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from hoiro.search import SearchError, error_percent, largest_error, successive_approximation
+from hoiro.search import SearchError, error_percent, largest_error, pick_coarse, successive_approximation
 
 F0 = 0.7e6
 CODES = np.arange(128)
@@ -125,3 +125,39 @@ def test_largest_error_in_both_orders(frequencies):
 def test_largest_error_of_nothing_fails():
     with pytest.raises(SearchError):
         largest_error({})
+
+
+def coarse_law(scale):
+    """f at code 64 against coarse code, for timing capacitors of 7.2 + 0.8 n pF."""
+    return lambda coarse: scale * 1e6 * 8.0 / (7.2 + 0.8 * coarse)
+
+
+@pytest.mark.parametrize("scale, expected", [(1.0, 1), (1.2, 3), (1.08, 2), (0.93, 0), (0.8, 0), (1.6, 3)])
+def test_coarse_pick_is_the_nearest(scale, expected):
+    law = coarse_law(scale)
+    measure, calls = counted(law)
+    found = pick_coarse(measure)
+    assert found.code == expected
+    assert found.frequency == law(expected)
+    assert calls[0] == 1
+    assert 2 <= len(calls) <= 3
+    nearest_code = min(range(4), key=lambda coarse: abs(law(coarse) - 1e6))
+    assert found.code == nearest_code
+
+
+def test_coarse_pick_breaks_a_near_tie_either_way():
+    # 1.0 MHz lies between coarse 1 and 2, a little nearer each one in turn
+    for above, below, expected in ((1.04e6, 0.95e6, 1), (1.06e6, 0.97e6, 2)):
+        found = pick_coarse({0: 1.2e6, 1: above, 2: below, 3: 0.9e6}.get)
+        assert found.code == expected
+
+
+def test_coarse_pick_refuses_a_rising_frequency_and_a_missing_value():
+    with pytest.raises(SearchError, match="does not fall"):
+        pick_coarse({0: 0.8e6, 1: 0.9e6, 2: 1.1e6, 3: 1.2e6}.get)
+    with pytest.raises(SearchError, match="no frequency"):
+        pick_coarse({0: 1.2e6, 1: math.nan, 2: 0.9e6, 3: 0.8e6}.get)
+    with pytest.raises(SearchError, match="no frequency"):
+        pick_coarse({0: 1.2e6, 1: 1.1e6, 2: None, 3: 0.8e6}.get)
+    with pytest.raises(SearchError, match="not one of"):
+        pick_coarse(coarse_law(1.0), start=5)

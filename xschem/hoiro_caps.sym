@@ -25,3 +25,9 @@ T {vc1} 95 14 0 1 0.15 0.15 {}
 L 4 100 40 120 40 {}
 B 5 117.5 37.5 122.5 42.5 {name=vc2 dir=inout}
 T {vc2} 95 34 0 1 0.15 0.15 {}
+L 4 -120 40 -100 40 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=coarse0 dir=in}
+T {coarse0} -95 34 0 0 0.15 0.15 {}
+L 4 -120 60 -100 60 {}
+B 5 -122.5 57.5 -117.5 62.5 {name=coarse1 dir=in}
+T {coarse1} -95 54 0 0 0.15 0.15 {}

@@ -14,13 +14,19 @@ def run(action, figures=()):
     try:
         action()
     except CircuitError as error:
-        if not figures:
-            print(f"error: {error}", file=sys.stderr)
-            return 1
-        print(f"note: the circuit failed: {error}")
-        for name in figures:
-            print(f"{name} = nan")
+        return circuit_failed(error, figures)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    return 0
+
+
+def circuit_failed(error, figures):
+    """Print each figure without a value, or fail when there are none to print."""
+    if not figures:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"note: the circuit failed: {error}")
+    for name in figures:
+        print(f"{name} = nan")
     return 0

@@ -28,20 +28,22 @@ def main():
         # Trim at the production trim point
         print(f"trim search at {TRIM_VDD:g} V, {TRIM_TEMP:g} C", flush=True)
         found = trim(setting, TRIM_VDD, TRIM_TEMP)
-        frequencies = {label(TRIM_VDD, TRIM_TEMP): found.frequency}
+        coarse, code = found.coarse.code, found.trim.code
+        frequencies = {label(TRIM_VDD, TRIM_TEMP): found.trim.frequency}
 
         # Run the trimmed code at the extremes
         for vdd in SUPPLIES:
             for temp in TEMPERATURES:
                 name = label(vdd, temp)
-                frequencies[name] = simulate(setting, f"range_{name}", found.code, vdd, temp).frequency
-                print(f"code {found.code} at {vdd:g} V, {temp:g} C: {frequencies[name] / 1e6:.6f} MHz", flush=True)
+                frequencies[name] = simulate(setting, f"range_{name}", code, vdd, temp, coarse=coarse).frequency
+                print(f"coarse {coarse}, code {code} at {vdd:g} V, {temp:g} C: {frequencies[name] / 1e6:.6f} MHz", flush=True)
         worst, largest = largest_error(frequencies)
     except (SimulationError, MeasureError, SearchError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    print(f"code = {found.code}")
+    print(f"coarse = {coarse}")
+    print(f"code = {code}")
     for name, frequency in frequencies.items():
         print(f"f_{name}_mhz = {frequency / 1e6:.6f}")
         print(f"error_{name}_pct = {error_percent(frequency):.4f}")

@@ -18,6 +18,10 @@ OPTIONS = "reltol=1e-4 trtol=1 num_threads=1"
 STOP = "8u"
 
 CODES = range(128)
+COARSE_CODES = range(4)
+
+# Coarse code 1 gives the 8 pF timing capacitors, which the fixed-code benches use.
+NOMINAL_COARSE = 1
 
 LOG_ERRORS = re.compile(
     r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|no such command"
@@ -103,11 +107,13 @@ def deck(header, netlist, control):
         ""])
 
 
-def control(code, vdd, temp, waveform):
-    """Run one transient at a trim code, supply and temperature, and write the clock and both resets."""
+def control(code, vdd, temp, waveform, coarse=NOMINAL_COARSE):
+    """Run one transient at a trim code, coarse code, supply and temperature, and write the clock and both resets."""
     if code not in CODES:
         raise ValueError(f"trim code {code} is outside 0 to 127")
-    lines = [f"alter vcode dc = {code}", f"alter vdd dc = {vdd:g}"]
+    if coarse not in COARSE_CODES:
+        raise ValueError(f"coarse code {coarse} is outside 0 to 3")
+    lines = [f"alter vcode dc = {code}", f"alter vcoarse dc = {coarse}", f"alter vdd dc = {vdd:g}"]
     if temp is not None:
         lines.append(f"option temp = {temp:g}")
     # Keep the step free: a fixed maximum step of 1 ns gave false double toggles.
@@ -128,7 +134,7 @@ def check_log(text, temp, log):
         raise SimulationError(f"{log}: the analysis ran at {temperatures[-1]:g} C, not {temp:g} C")
 
 
-def simulate(setting, name, code, vdd=None, temp=None, netlist=None):
+def simulate(setting, name, code, vdd=None, temp=None, netlist=None, coarse=NOMINAL_COARSE):
     """Settled frequency of one transient, by default at the corner's own supply and temperature.
 
     A temperature other than the corner's is set by `option temp` in the control section, because
@@ -138,7 +144,7 @@ def simulate(setting, name, code, vdd=None, temp=None, netlist=None):
     celsius = setting.temp if temp is None else temp
     waveform, source, log = (setting.folder / f"{name}{suffix}" for suffix in (".txt", ".sp", ".log"))
     waveform.unlink(missing_ok=True)
-    source.write_text(deck(setting.header, netlist or setting.netlist, control(code, vdd, temp, waveform)))
+    source.write_text(deck(setting.header, netlist or setting.netlist, control(code, vdd, temp, waveform, coarse)))
 
     # Write no .spiceinit in the run folder. ngspice would read it in place of the one that
     # SPICE_USERINIT_DIR names, which selects the kit's compatibility mode.

@@ -6,6 +6,8 @@ from typing import NamedTuple
 BITS = 7
 TOP = 2**BITS - 1
 TARGET = 1e6
+MIDDLE = 64
+COARSE = range(4)
 
 
 class SearchError(Exception):
@@ -55,6 +57,47 @@ def successive_approximation(measure, target, bits=BITS):
     # Pick the nearer code
     chosen = lower if abs(found[lower] - target) <= abs(found[upper] - target) else upper
     return Trim(chosen, found[chosen], list(found.items()))
+
+
+def pick_coarse(measure, target=TARGET, start=1, codes=COARSE):
+    """The coarse code whose frequency at the middle trim code is nearest the target.
+
+    The frequency falls as the coarse code adds capacitance. The walk starts at `start` and
+    moves one code at a time toward the target until it has passed it or reached an end, so it
+    measures two or three codes.
+    """
+    codes = list(codes)
+    if start not in codes:
+        raise SearchError(f"coarse code {start} is not one of {codes}")
+    found = {}
+
+    def frequency(code):
+        value = measure(code)
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise SearchError(f"coarse code {code} gave no frequency ({value!r})")
+        found[code] = float(value)
+        return found[code]
+
+    # Walk toward the target until it is passed
+    code = start
+    step = 1 if frequency(code) > target else -1
+    while code + step in codes:
+        code += step
+        if (frequency(code) > target) != (step > 0):
+            break
+    check_falling(found)
+
+    # Pick the nearest
+    chosen = min(found, key=lambda key: abs(found[key] - target))
+    return Trim(chosen, found[chosen], sorted(found.items()))
+
+
+def check_falling(found):
+    codes = sorted(found)
+    for low, high in zip(codes[:-1], codes[1:]):
+        if found[high] >= found[low]:
+            raise SearchError(f"the frequency does not fall with coarse code: coarse {low} gives {found[low]:.6g} Hz "
+                              f"and coarse {high} gives {found[high]:.6g} Hz")
 
 
 def check_rising(found):

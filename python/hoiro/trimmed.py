@@ -1,21 +1,37 @@
 """Trim search at the corner's own supply and temperature"""
 
 import sys
+from typing import NamedTuple
 
 from .runner import Setting, SimulationError, simulate
-from .search import TARGET, SearchError, error_percent, successive_approximation
+from .search import MIDDLE, TARGET, SearchError, Trim, error_percent, pick_coarse, successive_approximation
 from .waveform import MeasureError
 
 
-def trim(setting, vdd=None, temp=None, target=TARGET):
-    """Search the trim code at one supply and temperature, one whole-oscillator transient a step."""
+class Trimmed(NamedTuple):
+    coarse: Trim
+    trim: Trim
 
-    def measure(code):
-        frequency = simulate(setting, f"trim_code{code:03d}", code, vdd, temp).frequency
-        print(f"code {code}: {frequency / 1e6:.6f} MHz", flush=True)
+
+def trim(setting, vdd=None, temp=None, target=TARGET):
+    """Pick the coarse code, then search the trim code, one whole-oscillator transient a step."""
+
+    def measure_coarse(coarse):
+        frequency = simulate(setting, f"coarse{coarse}_code{MIDDLE:03d}", MIDDLE, vdd, temp, coarse=coarse).frequency
+        print(f"coarse {coarse}, code {MIDDLE}: {frequency / 1e6:.6f} MHz", flush=True)
         return frequency
 
-    return successive_approximation(measure, target)
+    coarse = pick_coarse(measure_coarse, target)
+    known = {MIDDLE: coarse.frequency}
+
+    def measure(code):
+        if code in known:
+            return known[code]
+        frequency = simulate(setting, f"coarse{coarse.code}_code{code:03d}", code, vdd, temp, coarse=coarse.code).frequency
+        print(f"coarse {coarse.code}, code {code}: {frequency / 1e6:.6f} MHz", flush=True)
+        return frequency
+
+    return Trimmed(coarse, successive_approximation(measure, target))
 
 
 def main():
@@ -26,10 +42,11 @@ def main():
     except (SimulationError, MeasureError, SearchError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"code = {found.code}")
-    print(f"f_code64_mhz = {dict(found.tried)[64] / 1e6:.6f}")
-    print(f"f_trimmed_mhz = {found.frequency / 1e6:.6f}")
-    print(f"error_pct = {error_percent(found.frequency):.4f}")
+    print(f"coarse = {found.coarse.code}")
+    print(f"code = {found.trim.code}")
+    print(f"f_code64_mhz = {found.coarse.frequency / 1e6:.6f}")
+    print(f"f_trimmed_mhz = {found.trim.frequency / 1e6:.6f}")
+    print(f"error_pct = {error_percent(found.trim.frequency):.4f}")
     return 0
 
 
