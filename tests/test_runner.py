@@ -134,26 +134,27 @@ def test_simulate_fails_without_ngspice(bench, monkeypatch):
 
 
 def test_trimmed_prints_the_nearest_code(bench, monkeypatch, capsys):
-    f0 = 1.001e6 * 1e6 / law(77)
+    f0 = 1.001e6 * 1e6 / law(70)
     monkeypatch.setenv("STANDIN_F0", str(f0))
     assert trimmed.main() == 0
     found = figures(capsys.readouterr().out)
-    assert found["code"] == 77
+    assert found["code"] == 70
+    assert found["coarse"] == 1
     assert found["f_code64_mhz"] == pytest.approx(law(64, f0) / 1e6, abs=2e-6)
     assert found["f_trimmed_mhz"] == pytest.approx(1.001, abs=2e-6)
     assert found["error_pct"] == pytest.approx(0.1, abs=1e-3)
 
 
 def test_trimmed_fails_without_a_figure(bench, monkeypatch, capsys):
-    monkeypatch.setenv("STANDIN_F0", str(1e6 / law(77) * 1e6))
-    monkeypatch.setenv("STANDIN_FAIL_CODE", "80")
+    monkeypatch.setenv("STANDIN_F0", str(1e6 / law(70) * 1e6))
+    monkeypatch.setenv("STANDIN_FAIL_CODE", "72")
     assert trimmed.main() == 1
     captured = capsys.readouterr()
     assert not figures(captured.out)
     assert "exited with 1" in captured.err
 
 
-@pytest.mark.parametrize("f0, end", [(0.71e6, "above the trim range: code 127"), (1.5e6, "below the trim range: code 0")])
+@pytest.mark.parametrize("f0, end", [(0.6e6, "above the trim range: code 127"), (1.8e6, "below the trim range: code 0")])
 def test_trimmed_refuses_a_target_out_of_range(bench, monkeypatch, capsys, f0, end):
     monkeypatch.setenv("STANDIN_F0", str(f0))
     assert trimmed.main() == 1
@@ -200,3 +201,13 @@ def test_fullrange_fails_when_an_extreme_fails(bench, monkeypatch, capsys):
     captured = capsys.readouterr()
     assert "exited with 1" in captured.err
     assert "max_error_pct" not in captured.out
+
+
+def test_trimmed_picks_the_coarse_code_first(bench, monkeypatch, capsys):
+    # 1 MHz at code 64 needs the 8.8 pF setting when the part runs 10% fast
+    monkeypatch.setenv("STANDIN_F0", str(1.1e6 * 1e6 / law(64)))
+    assert trimmed.main() == 0
+    found = figures(capsys.readouterr().out)
+    assert found["coarse"] == 2
+    assert found["f_code64_mhz"] == pytest.approx(1.0, abs=2e-6)
+    assert "alter vcoarse dc = 2" in (bench / "coarse2_code064.sp").read_text()

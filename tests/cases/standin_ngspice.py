@@ -24,6 +24,7 @@ def main():
             print(f"Error: Could not find include file {path}")
             return 1
     code = int(setting(deck, r"^alter vcode dc = (\S+)"))
+    coarse = int(setting(deck, r"^alter vcoarse dc = (\S+)", 1))
     vdd = setting(deck, r"^alter vdd dc = (\S+)")
     temp = setting(deck, r"^option temp = (\S+)", setting(Path(includes[0]).read_text(), r"^\.temp (\S+)"))
     waveform = re.search(r"^wrdata (\S+)", deck, re.MULTILINE)[1]
@@ -44,6 +45,7 @@ def main():
     frequency *= 1 + float(os.environ.get("STANDIN_TEMPERATURE", "0")) * (temp - 27)
     if os.environ.get("STANDIN_REVERSED"):
         frequency = float(os.environ.get("STANDIN_F0", "1e6")) * (320 + 127 - code) / (447 - 127 + code)
+    frequency *= 8.0 / (7.2 + 0.8 * coarse)
     skew = float(os.environ.get("STANDIN_MATCHED_SKEW", "0"))
     if held < 7:
         frequency *= 1 + float(os.environ.get("STANDIN_OFFSET", "0"))
