@@ -107,7 +107,7 @@ def deck(header, netlist, control):
         ""])
 
 
-def control(code, vdd, temp, waveform, coarse=NOMINAL_COARSE):
+def control(code, vdd, temp, waveform, coarse=NOMINAL_COARSE, stop=STOP):
     """Run one transient at a trim code, coarse code, supply and temperature, and write the clock and both resets."""
     if code not in CODES:
         raise ValueError(f"trim code {code} is outside 0 to 127")
@@ -117,7 +117,7 @@ def control(code, vdd, temp, waveform, coarse=NOMINAL_COARSE):
     if temp is not None:
         lines.append(f"option temp = {temp:g}")
     # Keep the step free: a fixed maximum step of 1 ns gave false double toggles.
-    lines.append(f"tran 1n {STOP}")
+    lines.append(f"tran 1n {stop}")
     lines.append(f"wrdata {waveform.name} v(clk) v(xdut.rst1) v(xdut.rst2)")
     return lines
 
@@ -134,7 +134,7 @@ def check_log(text, temp, log):
         raise SimulationError(f"{log}: the analysis ran at {temperatures[-1]:g} C, not {temp:g} C")
 
 
-def simulate(setting, name, code, vdd=None, temp=None, netlist=None, coarse=NOMINAL_COARSE):
+def simulate(setting, name, code, vdd=None, temp=None, netlist=None, coarse=NOMINAL_COARSE, stop=STOP):
     """Settled frequency of one transient, by default at the corner's own supply and temperature.
 
     A temperature other than the corner's is set by `option temp` in the control section, because
@@ -144,7 +144,7 @@ def simulate(setting, name, code, vdd=None, temp=None, netlist=None, coarse=NOMI
     celsius = setting.temp if temp is None else temp
     waveform, source, log = (setting.folder / f"{name}{suffix}" for suffix in (".txt", ".sp", ".log"))
     waveform.unlink(missing_ok=True)
-    source.write_text(deck(setting.header, netlist or setting.netlist, control(code, vdd, temp, waveform, coarse)))
+    source.write_text(deck(setting.header, netlist or setting.netlist, control(code, vdd, temp, waveform, coarse, stop)))
 
     # Write no .spiceinit in the run folder. ngspice would read it in place of the one that
     # SPICE_USERINIT_DIR names, which selects the kit's compatibility mode.
