@@ -204,8 +204,8 @@ def test_fullrange_fails_when_an_extreme_fails(bench, monkeypatch, capsys):
 
 
 def test_trimmed_picks_the_coarse_code_first(bench, monkeypatch, capsys):
-    # 1 MHz at code 64 needs the 8.8 pF setting when the part runs 10% fast
-    monkeypatch.setenv("STANDIN_F0", str(1.1e6 * 1e6 / law(64)))
+    # 1 MHz at code 64 needs the 8.6 pF setting when the part runs 13% fast at 7.6 pF
+    monkeypatch.setenv("STANDIN_F0", str(8.6 / 7.6 * 1e6 * 1e6 / law(64)))
     assert trimmed.main() == 0
     found = figures(capsys.readouterr().out)
     assert found["coarse"] == 2

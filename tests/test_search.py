@@ -128,11 +128,11 @@ def test_largest_error_of_nothing_fails():
 
 
 def coarse_law(scale):
-    """f at code 64 against coarse code, for timing capacitors of 7.2 + 0.8 n pF."""
-    return lambda coarse: scale * 1e6 * 8.0 / (7.2 + 0.8 * coarse)
+    """f at code 64 against coarse code, for timing capacitors of 6.6 + 1.0 n pF."""
+    return lambda coarse: scale * 1e6 * 7.6 / (6.6 + 1.0 * coarse)
 
 
-@pytest.mark.parametrize("scale, expected", [(1.0, 1), (1.2, 3), (1.08, 2), (0.93, 0), (0.8, 0), (1.6, 3)])
+@pytest.mark.parametrize("scale, expected", [(1.0, 1), (1.2, 3), (1.08, 2), (0.92, 0), (0.8, 0), (1.6, 3)])
 def test_coarse_pick_is_the_nearest(scale, expected):
     law = coarse_law(scale)
     measure, calls = counted(law)

@@ -20,7 +20,7 @@ STOP = "8u"
 CODES = range(128)
 COARSE_CODES = range(4)
 
-# Coarse code 1 gives the 8 pF timing capacitors, which the fixed-code benches use.
+# Coarse code 1 gives 7.6 pF timing capacitors, the setting of the fixed-code benches.
 NOMINAL_COARSE = 1
 
 LOG_ERRORS = re.compile(

@@ -45,7 +45,7 @@ def main():
     frequency *= 1 + float(os.environ.get("STANDIN_TEMPERATURE", "0")) * (temp - 27)
     if os.environ.get("STANDIN_REVERSED"):
         frequency = float(os.environ.get("STANDIN_F0", "1e6")) * (320 + 127 - code) / (447 - 127 + code)
-    frequency *= 8.0 / (7.2 + 0.8 * coarse)
+    frequency *= 7.6 / (6.6 + 1.0 * coarse)
     skew = float(os.environ.get("STANDIN_MATCHED_SKEW", "0"))
     if held < 7:
         frequency *= 1 + float(os.environ.get("STANDIN_OFFSET", "0"))
