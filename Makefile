@@ -12,7 +12,7 @@ BENCH ?= trim
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all netlist sim main test signoff clean kit
+.PHONY: all netlist sim main test signoff crossings clean kit
 
 all: netlist
 
@@ -44,6 +44,18 @@ test: netlist
 
 signoff: netlist
 	signoff run $(CONFIG)
+
+# Shortest bench of each block at the crossings of the ranges, one run folder each
+CROSSINGS := ss_cold_hv ff_hot_lv ss_rc_low ff_rc_high
+CROSSING_BENCHES := trim loop comparator_delay comparator_tail startup powerup
+
+crossings: netlist
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  echo "$$bench $$corner"; \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench-$$corner > build/crossings/$$bench-$$corner.log 2>&1 & \
+	done; wait; done
+	@grep -h "^row " build/crossings/*.log | sort
 
 clean:
 	rm -rf build
