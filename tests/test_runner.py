@@ -211,3 +211,29 @@ def test_trimmed_picks_the_coarse_code_first(bench, monkeypatch, capsys):
     assert found["coarse"] == 2
     assert found["f_code64_mhz"] == pytest.approx(1.0, abs=2e-6)
     assert "alter vcoarse dc = 2" in (bench / "coarse2_code064.sp").read_text()
+
+
+def test_trim_range_prints_the_ends_and_steps_at_the_picked_coarse_code(bench, monkeypatch, capsys):
+    from hoiro import trimrange
+
+    # A part 12% fast at 7.6 pF takes coarse code 2
+    f0 = 1.12e6 * 1e6 / law(64)
+    monkeypatch.setenv("STANDIN_F0", str(f0))
+    assert trimrange.main() == 0
+    found = figures(capsys.readouterr().out)
+    scale = 7.6 / 8.6
+    assert found["coarse"] == 2
+    assert found["f_code0_mhz"] == pytest.approx(law(0, f0) * scale / 1e6, abs=2e-6)
+    assert found["f_code127_mhz"] == pytest.approx(law(127, f0) * scale / 1e6, abs=2e-6)
+    largest = max(law(code + 1) / law(code) - 1 for code in range(127)) * 100
+    assert found["max_step_pct"] == pytest.approx(largest, abs=2e-3)
+    assert "alter vcoarse dc = 2" in (bench / "osc_code127.sp").read_text()
+
+
+def test_trim_range_fails_when_a_run_fails(bench, monkeypatch, capsys):
+    from hoiro import trimrange
+
+    monkeypatch.setenv("STANDIN_FAIL_CODE", "127")
+    assert trimrange.main() == 1
+    captured = capsys.readouterr()
+    assert "exited with 1" in captured.err and not figures(captured.out)

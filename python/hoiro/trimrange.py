@@ -2,14 +2,13 @@
 
 import shutil
 import sys
-from pathlib import Path
 
 from . import cli, decks, post
-from .runner import Setting, SimulationError, simulate
+from .runner import ROOT, Setting, SimulationError, simulate
 from .search import MIDDLE, SearchError, pick_coarse
 from .waveform import CircuitError, MeasureError
 
-SWEEP = Path("benches/trim_sweep.sp")
+SWEEP = ROOT / "benches" / "trim_sweep.sp"
 CODES = (0, 63, 127)
 
 

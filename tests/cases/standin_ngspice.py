@@ -23,6 +23,16 @@ def main():
         if not Path(path).is_file():
             print(f"Error: Could not find include file {path}")
             return 1
+    # Reference sweep over every code: current follows the trim law, the threshold is fixed
+    if re.search(r"^dc vcode_ref 0 127 1", deck, re.MULTILINE):
+        f0 = float(os.environ.get("STANDIN_F0", "1e6"))
+        with open("sweep.txt", "w") as stream:
+            for code in range(128):
+                current = 4.6e-6 * f0 / 1e6 * (320 + code) / (447 - code)
+                stream.write(f" {code:.12e} {current:.6e} {code:.12e} {0.29:.6e}\n")
+        print("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000")
+        return 0
+
     code = int(setting(deck, r"^alter vcode dc = (\S+)"))
     coarse = int(setting(deck, r"^alter vcoarse dc = (\S+)", 1))
     vdd = setting(deck, r"^alter vdd dc = (\S+)")
