@@ -126,10 +126,12 @@ noise v(xcmpa.d2) vin dec 20 10 1g
 setplot noise1
 wrdata comparator_noise.txt inoise_spectrum onoise_spectrum
 
-* measure the ramp current into the held output, 1 V per A
-noise v(probe) vhold dec 20 10 1g
+* measure the ramp current into the held output, 1 V per A, with each device's share
+noise v(probe) vhold dec 20 10 1g 1
 setplot noise3
 wrdata current_noise.txt onoise_spectrum
+set filetype=ascii
+write current_devices.raw
 
 * measure the threshold tap
 noise v(vth_b) vhold dec 20 10 1g

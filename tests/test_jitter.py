@@ -34,11 +34,43 @@ def write_spectrum(path, *densities):
     return path
 
 
+def write_raw(path, total, columns):
+    """An ngspice ASCII raw file of the total and the named columns over the bench's frequencies."""
+    names = ["frequency", "inoise_spectrum", "onoise_spectrum", *columns]
+    values = [FREQUENCY, total, total, *columns.values()]
+    lines = ["Title: * jitter", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(FREQUENCY)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(len(FREQUENCY)):
+        lines.append(f" {point}\t{values[0][point]:.15e}")
+        lines += [f"\t{column[point]:.15e}" for column in values[1:]]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# a converter and a mirror device with their parts, and a testbench resistor
+CONVERTER = "onoise.m.xrefb.xv2i.xmld2.msky130_fd_pr__nfet_01v8"
+MIRROR = "onoise.m.xrefb.xmirror.xm0.msky130_fd_pr__pfet_01v8"
+RESISTOR = "onoise_rpol_b"
+
+
+def device_columns(current, converter_share=0.64):
+    mirror = np.sqrt(1 - converter_share) * current
+    converter = np.sqrt(converter_share) * current
+    return {
+        CONVERTER: converter, CONVERTER + ".id": converter, CONVERTER + ".1overf": flat(0.0),
+        MIRROR: mirror, MIRROR + ".id": mirror,
+        RESISTOR: flat(0.0), RESISTOR + "_thermal": flat(0.0),
+    }
+
+
 def write_run(folder, comparator_input=flat(QUIET), comparator_gain=10.0, vth=flat(QUIET), current=flat(QUIET)):
     (folder / "operating_point.txt").write_text(f"vth {THRESHOLD}\ncurrent {CURRENT}\n")
     write_spectrum(folder / "comparator_noise.txt", comparator_input, comparator_input * comparator_gain)
     write_spectrum(folder / "vth_noise.txt", vth)
     write_spectrum(folder / "current_noise.txt", current)
+    write_raw(folder / "current_devices.raw", current, device_columns(current))
     return folder
 
 
@@ -157,6 +189,36 @@ def test_current_term_of_white_noise(tmp_path, capsys):
     assert math.sqrt(2) * charge / CURRENT < term < 2 * charge / CURRENT
 
 
+def test_current_term_splits_by_block(tmp_path, capsys):
+    print("checking the split of the current term into converter and mirror")
+    write_run(tmp_path, current=flat(3e-12))
+    assert jitter.main(["--dir", str(tmp_path)]) == 0
+    output = capsys.readouterr().out
+    found = figures(output)
+    assert found["jitter_current_converter_ns"] == pytest.approx(0.8 * found["jitter_current_ns"], rel=1e-3)
+    assert found["jitter_current_mirror_ns"] == pytest.approx(0.6 * found["jitter_current_ns"], rel=1e-3)
+    assert found["jitter_current_other_ns"] < 1e-6
+    assert "jitter_current_divider_ns" not in found
+    assert f"largest device in the current term: {CONVERTER}" in output
+
+
+def test_device_spectra_that_miss_the_total_fail(tmp_path, capsys):
+    write_run(tmp_path, current=flat(3e-12))
+    columns = device_columns(flat(3e-12))
+    columns[MIRROR] = columns[MIRROR] * 2
+    write_raw(tmp_path / "current_devices.raw", flat(3e-12), columns)
+    assert jitter.main(["--dir", str(tmp_path)]) != 0
+    assert "do not add up" in capsys.readouterr().err
+
+
+def test_truncated_raw_file_fails(tmp_path, capsys):
+    write_run(tmp_path, current=flat(3e-12))
+    path = tmp_path / "current_devices.raw"
+    path.write_text("\n".join(path.read_text().splitlines()[:-5]) + "\n")
+    assert jitter.main(["--dir", str(tmp_path)]) != 0
+    assert "current_devices.raw" in capsys.readouterr().err
+
+
 def test_script_names_the_largest_term(tmp_path, capsys):
     print("checking the largest term with the threshold larger, then the comparator")
     for vth, comparator, largest in ((200e-9, 1e-9, "vth"), (1e-9, 200e-9, "comparator")):
@@ -169,7 +231,7 @@ def test_script_names_the_largest_term(tmp_path, capsys):
         assert "estimate from .noise" in output
 
 
-@pytest.mark.parametrize("name", ["operating_point.txt", "comparator_noise.txt", "vth_noise.txt", "current_noise.txt"])
+@pytest.mark.parametrize("name", ["operating_point.txt", "comparator_noise.txt", "vth_noise.txt", "current_noise.txt", "current_devices.raw"])
 def test_missing_file_fails(tmp_path, capsys, name):
     write_run(tmp_path)
     (tmp_path / name).unlink()

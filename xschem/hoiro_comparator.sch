@@ -112,15 +112,15 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Ma1 L=0.15 W=1 nf=1 mult=1 ad=0.29 
 C {sky130_fd_pr/nfet_01v8.sym} 360 0 0 0 {name=Ma2 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=Mb1 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 0 0 0 {name=Mb2 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 0 0 0 {name=Mtl L=1 W=64 nf=8 mult=1 ad=9.28 pd=66.32 as=11.6 ps=82.9 nrd=0.004531 nrs=0.004531 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=Mp1 L=0.5 W=20 nf=2 mult=1 ad=2.9 pd=20.58 as=5.8 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 360 220 0 0 {name=Mp2 L=0.5 W=20 nf=2 mult=1 ad=2.9 pd=20.58 as=5.8 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 720 220 0 0 {name=Mn1 L=4 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 220 0 0 {name=Mn2 L=4 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 1440 220 0 0 {name=Rrl W=0.35 L=150 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=Mn3 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 360 440 0 0 {name=Mpl L=1 W=32 nf=4 mult=1 ad=4.64 pd=33.16 as=6.96 ps=49.74 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 720 440 0 0 {name=Mplc L=0.5 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 0 0 0 {name=Mtl L=1 W=128 nf=16 mult=1 ad=18.56 pd=132.64 as=20.88 ps=149.22 nrd=0.002266 nrs=0.002266 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=Mp1 L=0.75 W=24 nf=2 mult=1 ad=3.48 pd=24.58 as=6.96 ps=49.16 nrd=0.01208 nrs=0.01208 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 360 220 0 0 {name=Mp2 L=0.75 W=24 nf=2 mult=1 ad=3.48 pd=24.58 as=6.96 ps=49.16 nrd=0.01208 nrs=0.01208 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 220 0 0 {name=Mn1 L=8 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 220 0 0 {name=Mn2 L=8 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1440 220 0 0 {name=Rrl W=0.35 L=600 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=Mn3 L=1 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 360 440 0 0 {name=Mpl L=1 W=64 nf=8 mult=1 ad=9.28 pd=66.32 as=11.6 ps=82.9 nrd=0.004531 nrs=0.004531 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 720 440 0 0 {name=Mplc L=0.5 W=4 nf=2 mult=1 ad=0.58 pd=4.58 as=1.16 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 440 0 0 {name=Mi1p L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 440 0 0 {name=Mi1n L=0.15 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=Mi2p L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -224,11 +224,11 @@ C {lab_pin.sym} 740 930 1 0 {name=l90 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 760 880 2 0 {name=l91 sig_type=std_logic lab=vss}
 T {input swap, phase A} -60 60 0 0 0.2 0.2 {}
 T {input swap, phase B} 660 60 0 0 0.2 0.2 {}
-T {plain tail, 4x mirror unit} 1380 60 0 0 0.2 0.2 {}
-T {pair in its own well tied to cs} -60 280 0 0 0.2 0.2 {}
-T {long load keeps its flicker noise below the pair} 660 280 0 0 0.2 0.2 {}
-T {swing clamp, 150 kohm} 1380 280 0 0 0.2 0.2 {}
-T {gain stage, trips near balance} -60 500 0 0 0.2 0.2 {}
-T {2x mirror unit} 300 500 0 0 0.2 0.2 {}
-T {small cascode keeps o2 light} 660 500 0 0 0.2 0.2 {}
+T {plain tail, 4x the 32/1 mirror unit, about 19 uA} 1380 60 0 0 0.2 0.2 {}
+T {pair in its own well tied to cs, L 0.75 for ro and headroom} -60 280 0 0 0.2 0.2 {}
+T {long loads, low gm and flicker below the pair} 660 280 0 0 0.2 0.2 {}
+T {600 kohm sets the gain and noise bandwidth} 1380 280 0 0 0.2 0.2 {}
+T {small gate keeps d2 light} -60 500 0 0 0.2 0.2 {}
+T {2x the 32/1 mirror unit, about 10 uA} 300 500 0 0 0.2 0.2 {}
+T {small split cascode keeps o2 light} 660 500 0 0 0.2 0.2 {}
 T {output polarity swap} 660 720 0 0 0.2 0.2 {}

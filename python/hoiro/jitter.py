@@ -19,6 +19,10 @@ the two halves, so its period term is sqrt(2) sigma_t. The threshold and the cur
 shared by both halves: the part of each below fosc/2 (l) adds coherently and the rest (h)
 as independent terms, sqrt((2 l)^2 + 2 h^2). The period jitter is the root sum of squares
 of the three terms.
+
+The current run also keeps each device's own output spectrum (ngspice's per-device noise
+summary), so the current term is split by block: converter, mirror, trim resistor, divider,
+and the rest. The squares of the block terms add up to the square of the current term.
 """
 
 import argparse
@@ -35,6 +39,14 @@ CAPACITANCE = 8.1e-12
 GRID_PER_DECADE = 400
 WINDOW_STEPS = 32
 WINDOW_CYCLES = 200
+
+# blocks of the current term, by the instance name of their leaf in the reference path
+BLOCKS = (("converter", ".xv2i."), ("mirror", ".xmirror."), ("trim_resistor", ".xtrimres."), ("divider", ".xdivider."))
+OTHER = "other"
+SUMMED = ("frequency", "inoise_spectrum", "onoise_spectrum")
+DEVICE_SUM_TOLERANCE = 0.02
+QUIET_POWER = 1e-80
+LOUD_SHARE = 0.05
 
 
 def spectrum(path, columns):
@@ -70,6 +82,76 @@ def operating_point(path):
         if name not in values:
             raise MeasureError(f"{path}: no {name}")
     return values
+
+
+def read_raw(path):
+    """Names and columns of an ngspice ASCII raw file with one real plot."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such raw file")
+    lines = path.read_text().splitlines()
+    try:
+        count = next(int(line.split(":")[1]) for line in lines if line.startswith("No. Variables:"))
+        points = next(int(line.split(":")[1]) for line in lines if line.startswith("No. Points:"))
+        start = lines.index("Variables:") + 1
+        names = [lines[start + index].split()[1] for index in range(count)]
+        values = [float(word) for line in lines[lines.index("Values:") + 1:] for word in line.split()]
+    except (StopIteration, ValueError, IndexError):
+        raise MeasureError(f"{path}: not an ngspice ASCII raw file") from None
+    if len(values) != points * (count + 1):
+        raise MeasureError(f"{path}: {len(values)} numbers, expected {points * (count + 1)}")
+    table = np.array(values).reshape(points, count + 1)[:, 1:]
+    return names, table
+
+
+def device_spectra(path):
+    """Frequency, total output density and each device's output density from a per-device noise run.
+
+    ngspice lists a device's total and then its parts, each named after the total with one more
+    field (onoise.m.x1.m1 and onoise.m.x1.m1.id, onoise_r1 and onoise_r1_thermal), so a name
+    whose head up to its last dot or underscore is another name is a part.
+    """
+    names, table = read_raw(path)
+    for name in SUMMED:
+        if name not in names:
+            raise MeasureError(f"{path}: no {name}")
+    present = set(names)
+
+    def is_part(name):
+        cut = max(name.rfind("."), name.rfind("_"))
+        return cut > 0 and name[:cut] in present
+
+    frequency = table[:, names.index("frequency")]
+    output = table[:, names.index("onoise_spectrum")]
+    devices = {name: table[:, index] for index, name in enumerate(names) if name not in SUMMED and not is_part(name)}
+    if not devices:
+        raise MeasureError(f"{path}: no device spectra")
+    return frequency, output, devices
+
+
+def block_of(device):
+    for block, mark in BLOCKS:
+        if mark in device:
+            return block
+    return OTHER
+
+
+def block_spectra(path, total):
+    """Output density of each block of the current run, checked against the total density."""
+    frequency, output, devices = device_spectra(path)
+    if len(frequency) != len(total[0]) or np.any(np.abs(frequency / total[0] - 1) > 1e-6):
+        raise MeasureError(f"{path}: its frequencies differ from the current spectrum's")
+    powers = {}
+    for device, density in devices.items():
+        block = block_of(device)
+        powers[block] = powers.get(block, 0) + density**2
+    summed = sum(powers.values())
+    if np.max(np.abs(summed / total[1] ** 2 - 1)) > DEVICE_SUM_TOLERANCE:
+        raise MeasureError(f"{path}: the device spectra do not add up to the current spectrum")
+    blocks = {block: np.sqrt(np.maximum(power, QUIET_POWER)) for block, power in powers.items()}
+    loud = {name: np.sqrt(np.maximum(density**2, QUIET_POWER)) for name, density in devices.items()
+            if np.max(density) > LOUD_SHARE * np.max(total[1])}
+    return blocks, loud
 
 
 def power_on(grid, frequency, density):
@@ -169,8 +251,28 @@ def estimate(folder):
 
     # window the ramp current over a half period
     frequency, (density,) = spectrum(folder / "current_noise.txt", 1)
-    charge_low = math.sqrt(window_power(frequency, density, half_period, frequency[0], split, "current"))
-    charge_high = math.sqrt(window_power(frequency, density, half_period, split, frequency[-1], "current"))
+
+    def current_term(density, what):
+        low = window_power(frequency, density, half_period, frequency[0], split, what)
+        high = window_power(frequency, density, half_period, split, frequency[-1], what)
+        return math.sqrt(low), math.sqrt(high)
+
+    charge_low, charge_high = current_term(density, "current")
+
+    # split the current term by block
+    blocks, loud = block_spectra(folder / "current_devices.raw", (frequency, density))
+    block_terms = {}
+    for block in [name for name, _ in BLOCKS] + [OTHER]:
+        if block in blocks:
+            low, high = current_term(blocks[block], f"current, {block}")
+            block_terms[block] = shared(low / current, high / current)
+
+    # name the device with the largest share of the current term
+    device_terms = {}
+    for device, device_density in loud.items():
+        low, high = current_term(device_density, device)
+        device_terms[device] = shared(low / current, high / current)
+    largest_device = largest(device_terms) if device_terms else "none"
 
     terms = {
         "comparator": independent(comparator / slope),
@@ -188,8 +290,10 @@ def estimate(folder):
     }
     for name, term in terms.items():
         figures[f"jitter_{name}_ns"] = term * 1e9
+    for block, term in block_terms.items():
+        figures[f"jitter_current_{block}_ns"] = term * 1e9
     figures["period_jitter_ns"] = total(terms) * 1e9
-    return figures, largest(terms)
+    return figures, largest(terms), largest_device
 
 
 def main(argv=None):
@@ -197,7 +301,7 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     try:
-        figures, dominant = estimate(args.dir)
+        figures, dominant, device = estimate(args.dir)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -205,6 +309,7 @@ def main(argv=None):
         print(f"{name} = {value:.5g}")
     print("note: the period jitter is an estimate from .noise runs, since ngspice has no periodic noise analysis")
     print(f"largest term: {dominant}")
+    print(f"largest device in the current term: {device}")
     return 0
 
 
