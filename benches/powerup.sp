@@ -1,9 +1,12 @@
 * HOIRO power-up with en tied high, from both flip-flop states
 .include spice/hoiro.spice
 
-* supply ramp from 0.9 V, where the logic holds a state and the analog blocks are dead
-.param vsup={vdd}
-vdd vdd 0 pwl(0 0.9 20u {vsup})
+* supply ramp from 0.7 V, where the logic holds a state and the comparator is dead
+* A dead comparator (no tail current) drives cmp high in phase B and low in phase A. The
+* released capacitor sits above the threshold, as if it had charged during the dead time,
+* so in phase B cmp stays high when the comparator wakes and no clock edge comes from it.
+.param vsup={vdd} vstart=0.7
+vdd vdd 0 pwl(0 {vstart} 20u {vsup})
 
 * en tied high and code 64, through 1 kohm
 ren vdd en 1k
@@ -20,13 +23,18 @@ xphase_a vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 trim6 clk_a hoiro
 xphase_b vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 trim6 clk_b hoiro
 cclk_a clk_a 0 20f
 cclk_b clk_b 0 20f
-.ic v(xphase_a.xlogic.xff.a_1283_21#)=0.9 v(xphase_a.ich1)=0.4
-.ic v(xphase_b.xlogic.xff.a_1283_21#)=0 v(xphase_b.ich2)=0.4
+
+* set the flip-flop state and a settled blanking delay in each copy
+* The blanking node is set as well, because with cmp high the operating point would
+* otherwise balance the blanking loop at mid-supply.
+.ic v(xphase_a.xlogic.xff.a_1283_21#)={vstart} v(xphase_a.xlogic.qrc)=0 v(xphase_a.ich1)=0.4
+.ic v(xphase_b.xlogic.xff.a_1283_21#)=0 v(xphase_b.xlogic.qrc)={vstart} v(xphase_b.ich2)=0.4
 
 .control
 tran 1n 30u
 wrdata powerup_a.txt v(clk_a) v(xphase_a.rst1) v(xphase_a.rst2)
 wrdata powerup_b.txt v(clk_b) v(xphase_b.rst1) v(xphase_b.rst2)
+wrdata powerup_cmp.txt v(vdd) v(xphase_a.cmp) v(xphase_b.cmp) v(xphase_a.xlogic.ready) v(xphase_b.xlogic.ready)
 .endc
 
 .end
