@@ -20,7 +20,7 @@ cw_rst1 rst1 0 8f
 cw_rst2 rst2 0 8f
 xcaps rst1 rst2 0 ich1 ich2 hoiro_caps
 
-* phase controls, sa falls 3 ns before sb rises, as in the logic
+* phase controls, sa falls 3 ns before sb rises, so the inputs break before they make
 bsa sa_src 0 v = v(vdd) * (1 - min(1, max(0, (time - {t_swap}) / 1n)))
 bsb sb_src 0 v = v(vdd) * min(1, max(0, (time - {t_close}) / 1n))
 bpol pol_src 0 v = v(vdd) * min(1, max(0, (time - {t_swap}) / 1n))
