@@ -1,4 +1,4 @@
-* HOIRO converter loop gain at codes 0 and 127
+* HOIRO converter loop gain at codes 0 and 127 in both phases
 .options num_threads=1
 
 * supply and enable
@@ -42,9 +42,9 @@ rtb6 tb6_src tb6 1k
 xdivider en_b t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 vdd 0 vth vi hoiro_divider
 xv2i en en_b vi sense vdd 0 rs pcas hoiro_v2i
 xtrimres t0 t1 t2 t3 t4 t5 t6 rs 0 hoiro_trimres
-xmirror en vdd 0 pcas ich1 ich2 pbias hoiro_mirror
+xmirror en vdd 0 pcas ich1 ich2 pbias pol polb hoiro_mirror
 
-* comparator as the load on pbias and pcas, parked in phase A
+* comparator as the load on pbias and pcas, in the phase of the mirror
 xcomparator pbias pcas ich1 ich2 vth sa sb pol polb vdd 0 cmp hoiro_comparator
 vsa sa 0 {vsup}
 vsb sb 0 0
@@ -71,19 +71,43 @@ cbreak inject sense 1
 vinject inject 0 dc 0 ac 1
 
 .control
-foreach code 0 127
-  alter vcode dc = $code
+* keep the supply as a string, for the phase sources
+op
+let supply = v(vdd)
+set supply = "$&supply"
 
-  * record the operating point, since rs must sit within a few mV of vi
-  op
-  let vi_mv = v(vi) * 1000
-  let offset_mv = (v(rs) - v(vi)) * 1000
-  echo "operating point at code $code: vi $&vi_mv mV, rs - vi $&offset_mv mV"
-  wrdata loop_op_code{$code}.txt v(vi) v(rs) v(sense)
+foreach phase 0 1
+  * set the phase: polb high in phase A, pol high in phase B
+  if $phase = 0
+    alter vpol dc = 0
+    alter vpolb dc = $supply
+    alter vsa dc = $supply
+    alter vsb dc = 0
+    set suffix = ""
+    set name = a
+  else
+    alter vpol dc = $supply
+    alter vpolb dc = 0
+    alter vsa dc = 0
+    alter vsb dc = $supply
+    set suffix = "_phase_b"
+    set name = b
+  end
 
-  * sweep the loop gain
-  ac dec 50 1 20g
-  wrdata loop_code{$code}.txt v(rs) v(sense)
+  foreach code 0 127
+    alter vcode dc = $code
+
+    * record the operating point, since rs must sit within a few mV of vi
+    op
+    let vi_mv = v(vi) * 1000
+    let offset_mv = (v(rs) - v(vi)) * 1000
+    echo "operating point at code $code, phase $name: vi $&vi_mv mV, rs - vi $&offset_mv mV"
+    wrdata loop_op_code{$code}{$suffix}.txt v(vi) v(rs) v(sense)
+
+    * sweep the loop gain
+    ac dec 50 1 20g
+    wrdata loop_code{$code}{$suffix}.txt v(rs) v(sense)
+  end
 end
 .endc
 

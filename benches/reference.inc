@@ -24,7 +24,7 @@ rtb6 vss tb6 1k
 xdivider en_b t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 vdd vss vth vi hoiro_divider
 xv2i en en_b vi rs vdd vss rs pcas hoiro_v2i
 xtrimres t0 t1 t2 t3 t4 t5 t6 rs vss hoiro_trimres
-xmirror en vdd vss pcas ich1 ich2 pbias hoiro_mirror
+xmirror en vdd vss pcas ich1 ich2 pbias pol polb hoiro_mirror
 
 * wire loads of the top level
 cw_vth vth vss 15f

@@ -1,11 +1,13 @@
 * HOIRO reference current over all trim codes
-* The reference path alone, for the sweep of all codes. The ramp outputs are held at half
-* the threshold, where the cascodes see their mean voltage.
+* The reference path alone, for the sweep of all codes, in phase A. The ramp outputs are held
+* at half the threshold, where the cascodes see their mean voltage.
 .param vsup={vdd}
 vdd vdd 0 {vsup}
 vcode_ref code_ref 0 0
 ven_ref en_ref 0 {vsup}
 ven_b_ref en_b_ref 0 0
+vpol_ref pol_ref 0 0
+vpolb_ref polb_ref 0 {vsup}
 bs0 s0 0 v = v(vdd) * (floor((v(code_ref) + 0.25) / 1) - 2 * floor((v(code_ref) + 0.25) / 2))
 bs1 s1 0 v = v(vdd) * (floor((v(code_ref) + 0.25) / 2) - 2 * floor((v(code_ref) + 0.25) / 4))
 bs2 s2 0 v = v(vdd) * (floor((v(code_ref) + 0.25) / 4) - 2 * floor((v(code_ref) + 0.25) / 8))
@@ -23,7 +25,7 @@ bsb6 sb6 0 v = v(vdd) - v(s6)
 xdivider_ref en_b_ref s0 s1 s2 s3 s4 s5 s6 sb0 sb1 sb2 sb3 sb4 sb5 sb6 vdd 0 vth_ref vi_ref hoiro_divider
 xv2i_ref en_ref en_b_ref vi_ref rs_ref vdd 0 rs_ref pcas_ref hoiro_v2i
 xtrimres_ref s0 s1 s2 s3 s4 s5 s6 rs_ref 0 hoiro_trimres
-xmirror_ref en_ref vdd 0 pcas_ref ich1_ref ich2_ref pbias_ref hoiro_mirror
+xmirror_ref en_ref vdd 0 pcas_ref ich1_ref ich2_ref pbias_ref pol_ref polb_ref hoiro_mirror
 vramp1 ich1_ref 0 {0.08 * vsup}
 vramp2 ich2_ref 0 {0.08 * vsup}
 

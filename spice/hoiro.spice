@@ -10,7 +10,7 @@ xlogic en cmp trim0 trim1 trim2 trim3 trim4 trim5 trim6 vdd vss clk sa sb rst1 r
 xdivider en_b t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 vdd vss vth vi hoiro_divider
 xv2i en en_b vi rs vdd vss rs pcas hoiro_v2i
 xtrimres t0 t1 t2 t3 t4 t5 t6 rs vss hoiro_trimres
-xmirror en vdd vss pcas ich1 ich2 pbias hoiro_mirror
+xmirror en vdd vss pcas ich1 ich2 pbias pol polb hoiro_mirror
 
 * ramps and comparator
 xcaps rst1 rst2 vss ich1 ich2 hoiro_caps

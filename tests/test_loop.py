@@ -36,10 +36,13 @@ def write_op(path, vi=0.0915, rs=0.0914):
     return path
 
 
-def write_run(folder, code0, code127):
-    for code, loop_gain in ((0, code0), (127, code127)):
-        write_ac(folder / f"loop_code{code}.txt", loop_gain)
-        write_op(folder / f"loop_op_code{code}.txt")
+def write_run(folder, code0, code127, phase_b=None):
+    """Write both phases, phase B the same as phase A unless its two loop gains are given."""
+    phase_b = phase_b or (code0, code127)
+    for tag, loops in (("", (code0, code127)), ("_phase_b", phase_b)):
+        for code, loop_gain in zip((0, 127), loops):
+            write_ac(folder / f"loop_code{code}{tag}.txt", loop_gain)
+            write_op(folder / f"loop_op_code{code}{tag}.txt")
     return folder
 
 
@@ -184,3 +187,29 @@ def test_converter_that_does_not_regulate_fails(tmp_path, capsys):
     write_op(tmp_path / "loop_op_code127.txt", vi=0.125, rs=0.140)
     assert main(["--dir", str(tmp_path)]) != 0
     assert "does not regulate" in capsys.readouterr().err
+
+
+def test_script_takes_worst_margins_over_both_phases(tmp_path, capsys):
+    print("checking that a worse loop in phase B sets the worst margins")
+    write_run(tmp_path, THREE_POLE["loop_gain"], THREE_POLE["loop_gain"],
+              phase_b=(THREE_POLE["loop_gain"], THREE_POLE_NEAR["loop_gain"]))
+    assert main(["--dir", str(tmp_path)]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["pm_code127_deg"] == pytest.approx(THREE_POLE["pm"], abs=0.1)
+    assert found["pm_code127_phase_b_deg"] == pytest.approx(THREE_POLE_NEAR["pm"], abs=0.1)
+    assert found["phase_margin_deg"] == pytest.approx(THREE_POLE_NEAR["pm"], abs=0.1)
+    assert found["gain_margin_db"] == pytest.approx(THREE_POLE_NEAR["gm"], abs=0.05)
+
+
+def test_missing_phase_b_fails(tmp_path, capsys):
+    write_run(tmp_path, THREE_POLE["loop_gain"], THREE_POLE["loop_gain"])
+    (tmp_path / "loop_code0_phase_b.txt").unlink()
+    assert main(["--dir", str(tmp_path)]) != 0
+    assert "loop_code0_phase_b.txt: no such file" in capsys.readouterr().err
+
+
+def test_converter_that_does_not_regulate_in_phase_b_fails(tmp_path, capsys):
+    write_run(tmp_path, THREE_POLE["loop_gain"], THREE_POLE["loop_gain"])
+    write_op(tmp_path / "loop_op_code127_phase_b.txt", vi=0.125, rs=0.119)
+    assert main(["--dir", str(tmp_path)]) != 0
+    assert "phase b: rs is -6.00 mV from vi" in capsys.readouterr().err

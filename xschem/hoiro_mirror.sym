@@ -7,8 +7,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -20 100 140 {}
-T {@symname} -90 145 0 0 0.25 0.25 {}
+B 4 -100 -20 100 180 {}
+T {@symname} -90 185 0 0 0.25 0.25 {}
 T {@name} -90 -40 0 0 0.25 0.25 {}
 L 4 -120 0 -100 0 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=en dir=in}
@@ -31,3 +31,9 @@ T {ich2} 95 74 0 1 0.15 0.15 {}
 L 4 100 100 120 100 {}
 B 5 117.5 97.5 122.5 102.5 {name=pbias dir=inout}
 T {pbias} 95 94 0 1 0.15 0.15 {}
+L 4 100 120 120 120 {}
+B 5 117.5 117.5 122.5 122.5 {name=pol dir=in}
+T {pol} 95 114 0 1 0.15 0.15 {}
+L 4 100 140 120 140 {}
+B 5 117.5 137.5 122.5 142.5 {name=polb dir=in}
+T {polb} 95 134 0 1 0.15 0.15 {}

@@ -4,125 +4,133 @@ K {}
 V {}
 S {}
 E {}
-T {HOIRO v2i} -200 -840 0 0 0.5 0.5 {}
-N 20 30 20 50 {lab=nb}
-N -20 0 -40 0 {lab=nb}
-N 20 -30 20 -50 {lab=vdd}
-N 20 0 40 0 {lab=vdd}
-N 360 30 360 50 {lab=nbr}
-N 360 -30 360 -50 {lab=nb}
-N 340 0 320 0 {lab=vss}
-N 740 -30 740 -50 {lab=nbr}
-N 700 0 680 0 {lab=en}
-N 740 30 740 50 {lab=vss}
-N 740 0 760 0 {lab=vss}
-N 1100 30 1100 50 {lab=nb}
-N 1060 0 1040 0 {lab=en}
-N 1100 -30 1100 -50 {lab=vdd}
-N 1100 0 1120 0 {lab=vdd}
-N 1460 30 1460 50 {lab=cs}
-N 1420 0 1400 0 {lab=nb}
-N 1460 -30 1460 -50 {lab=vdd}
-N 1460 0 1480 0 {lab=vdd}
-N 20 250 20 270 {lab=d1}
-N -20 220 -40 220 {lab=vi}
-N 20 190 20 170 {lab=cs}
-N 20 220 40 220 {lab=cs}
-N 380 250 380 270 {lab=gate}
-N 340 220 320 220 {lab=sense}
-N 380 190 380 170 {lab=cs}
-N 380 220 400 220 {lab=cs}
-N 740 190 740 170 {lab=d1}
-N 700 220 680 220 {lab=d1}
-N 740 250 740 270 {lab=vss}
-N 740 220 760 220 {lab=vss}
-N 1100 190 1100 170 {lab=gate}
-N 1060 220 1040 220 {lab=d1}
-N 1100 250 1100 270 {lab=vss}
-N 1100 220 1120 220 {lab=vss}
-N 1440 190 1440 170 {lab=gate}
-N 1440 250 1440 270 {lab=vss}
-N 20 410 20 390 {lab=gate}
-N -20 440 -40 440 {lab=en_b}
-N 20 470 20 490 {lab=vss}
-N 20 440 40 440 {lab=vss}
-N 380 410 380 390 {lab=pcas}
-N 340 440 320 440 {lab=gate}
-N 380 470 380 490 {lab=rs}
-N 380 440 400 440 {lab=vss}
-C {iopin.sym} -200 -720 0 0 {name=p1 lab=vdd sim_pinnumber=1}
-C {iopin.sym} -200 -680 0 0 {name=p2 lab=vss sim_pinnumber=2}
-C {ipin.sym} -200 -640 0 0 {name=p3 lab=en sim_pinnumber=3}
-C {ipin.sym} -200 -600 0 0 {name=p4 lab=en_b sim_pinnumber=4}
-C {ipin.sym} -200 -560 0 0 {name=p5 lab=vi sim_pinnumber=5}
-C {ipin.sym} -200 -520 0 0 {name=p6 lab=sense sim_pinnumber=6}
-C {iopin.sym} -200 -480 0 0 {name=p7 lab=rs sim_pinnumber=7}
-C {iopin.sym} -200 -440 0 0 {name=p8 lab=pcas sim_pinnumber=8}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=Mbd L=2 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 360 0 0 0 {name=Rrb W=1 L=1076 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=Mbsw L=0.5 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 0 0 0 {name=Mbpu L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 0 0 0 {name=Mtail L=2 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=Min1 L=4 W=40 nf=4 mult=1 ad=5.8 pd=41.16 as=8.7 ps=61.74 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 360 220 0 0 {name=Min2 L=4 W=40 nf=4 mult=1 ad=5.8 pd=41.16 as=8.7 ps=61.74 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 720 220 0 0 {name=Mld1 L=16 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 220 0 0 {name=Mld2 L=16 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 220 0 0 {name=Ccc model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=Mgpd L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 360 440 0 0 {name=Mfol L=1 W=40 nf=4 mult=1 ad=5.8 pd=41.16 as=8.7 ps=61.74 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 50 1 0 {name=l1 sig_type=std_logic lab=nb}
-C {lab_pin.sym} -40 0 0 0 {name=l2 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 20 -50 3 0 {name=l3 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 40 0 2 0 {name=l4 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 360 50 1 0 {name=l5 sig_type=std_logic lab=nbr}
-C {lab_pin.sym} 360 -50 3 0 {name=l6 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 320 0 0 0 {name=l7 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 740 -50 3 0 {name=l8 sig_type=std_logic lab=nbr}
-C {lab_pin.sym} 680 0 0 0 {name=l9 sig_type=std_logic lab=en}
-C {lab_pin.sym} 740 50 1 0 {name=l10 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 760 0 2 0 {name=l11 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1100 50 1 0 {name=l12 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 1040 0 0 0 {name=l13 sig_type=std_logic lab=en}
-C {lab_pin.sym} 1100 -50 3 0 {name=l14 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1120 0 2 0 {name=l15 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1460 50 1 0 {name=l16 sig_type=std_logic lab=cs}
-C {lab_pin.sym} 1400 0 0 0 {name=l17 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 1460 -50 3 0 {name=l18 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1480 0 2 0 {name=l19 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 270 1 0 {name=l20 sig_type=std_logic lab=d1}
-C {lab_pin.sym} -40 220 0 0 {name=l21 sig_type=std_logic lab=vi}
-C {lab_pin.sym} 20 170 3 0 {name=l22 sig_type=std_logic lab=cs}
-C {lab_pin.sym} 40 220 2 0 {name=l23 sig_type=std_logic lab=cs}
-C {lab_pin.sym} 380 270 1 0 {name=l24 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 320 220 0 0 {name=l25 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 380 170 3 0 {name=l26 sig_type=std_logic lab=cs}
-C {lab_pin.sym} 400 220 2 0 {name=l27 sig_type=std_logic lab=cs}
-C {lab_pin.sym} 740 170 3 0 {name=l28 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 680 220 0 0 {name=l29 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 740 270 1 0 {name=l30 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 760 220 2 0 {name=l31 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1100 170 3 0 {name=l32 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 1040 220 0 0 {name=l33 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 1100 270 1 0 {name=l34 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1120 220 2 0 {name=l35 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1440 170 3 0 {name=l36 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 1440 270 1 0 {name=l37 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 390 3 0 {name=l38 sig_type=std_logic lab=gate}
-C {lab_pin.sym} -40 440 0 0 {name=l39 sig_type=std_logic lab=en_b}
-C {lab_pin.sym} 20 490 1 0 {name=l40 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 40 440 2 0 {name=l41 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 380 390 3 0 {name=l42 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 320 440 0 0 {name=l43 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 380 490 1 0 {name=l44 sig_type=std_logic lab=rs}
-C {lab_pin.sym} 400 440 2 0 {name=l45 sig_type=std_logic lab=vss}
-T {bias leg, about 2 uA} -60 60 0 0 0.2 0.2 {}
-T {350 kohm} 300 60 0 0 0.2 0.2 {}
-T {enable switch} 660 60 0 0 0.2 0.2 {}
-T {holds the tail off while disabled} 1020 60 0 0 0.2 0.2 {}
-T {2 uA tail} 1380 60 0 0 0.2 0.2 {}
-T {large pair, offset under 0.5 mV sigma} -60 280 0 0 0.2 0.2 {}
-T {sense is joined to rs at the trim resistor} 300 280 0 0 0.2 0.2 {}
-T {long load, low gm and flicker noise} 660 280 0 0 0.2 0.2 {}
-T {1 pF dominant pole, loop unity gain near 1.1 MHz} 1380 280 0 0 0.2 0.2 {}
-T {follower off while disabled} -60 500 0 0 0.2 0.2 {}
-T {follower, weak inversion keeps vgs low} 300 500 0 0 0.2 0.2 {}
+T {HOIRO v2i} -600 -1020 0 0 0.5 0.5 {}
+N -440 -420 -280 -420 {}
+N -280 -420 -120 -420 {}
+N -120 -420 220 -420 {}
+N 220 -420 760 -420 {}
+N -440 380 -280 380 {}
+N -280 380 20 380 {}
+N 20 380 420 380 {}
+N 420 380 600 380 {}
+N 600 380 740 380 {}
+N 740 380 760 380 {}
+N -280 -330 -280 -420 {}
+N -280 -300 -260 -300 {}
+N -320 -300 -340 -300 {}
+N -340 -300 -340 -240 {}
+N -340 -240 -280 -240 {}
+N -280 -270 -280 -240 {}
+N -280 -240 -280 -200 {}
+N -280 -200 -280 -170 {}
+N -300 -140 -320 -140 {}
+N -280 -110 -280 -30 {}
+N -320 0 -340 0 {}
+N -280 0 -260 0 {}
+N -280 30 -280 380 {}
+N -120 -330 -120 -420 {}
+N -120 -300 -100 -300 {}
+N -160 -300 -180 -300 {}
+N -120 -270 -120 -240 {}
+N -120 -240 -280 -240 {}
+N 220 -370 220 -420 {}
+N 220 -340 240 -340 {}
+N 180 -340 140 -340 {}
+N 140 -340 140 -240 {}
+N 140 -240 -120 -240 {}
+N 220 -310 220 -260 {}
+N 20 -260 60 -260 {}
+N 60 -260 220 -260 {}
+N 220 -260 420 -260 {}
+N 420 -260 460 -260 {}
+N 20 -260 20 -210 {}
+N 420 -260 420 -210 {}
+N 20 -180 60 -180 {}
+N 60 -180 60 -260 {}
+N 420 -180 460 -180 {}
+N 460 -180 460 -260 {}
+N -20 -180 -40 -180 {}
+N 380 -180 360 -180 {}
+N 20 -150 20 160 {}
+N 20 160 20 230 {}
+N 420 -150 420 60 {}
+N 420 60 420 160 {}
+N 420 160 420 230 {}
+N 20 160 200 160 {}
+N 200 160 200 200 {}
+N -20 260 -40 260 {}
+N -40 260 -40 200 {}
+N -40 200 200 200 {}
+N 200 200 360 200 {}
+N 360 200 360 260 {}
+N 360 260 380 260 {}
+N 20 290 20 380 {}
+N 420 290 420 380 {}
+N 20 260 40 260 {}
+N 420 260 440 260 {}
+N 420 60 600 60 {}
+N 600 60 600 170 {}
+N 600 230 600 380 {}
+N 600 60 740 60 {}
+N 740 60 740 170 {}
+N 700 200 680 200 {}
+N 740 200 760 200 {}
+N 740 230 740 380 {}
+N 740 60 880 60 {}
+N 880 60 880 60 {}
+N 920 30 920 10 {}
+N 920 90 920 110 {}
+N 920 60 940 60 {}
+C {ipin.sym} -600 -900 0 0 {name=p1 lab=en sim_pinnumber=1}
+C {ipin.sym} -600 -860 0 0 {name=p2 lab=en_b sim_pinnumber=2}
+C {ipin.sym} -600 -820 0 0 {name=p3 lab=vi sim_pinnumber=3}
+C {ipin.sym} -600 -780 0 0 {name=p4 lab=sense sim_pinnumber=4}
+C {iopin.sym} -600 -740 0 0 {name=p5 lab=vdd sim_pinnumber=5}
+C {iopin.sym} -600 -700 0 0 {name=p6 lab=vss sim_pinnumber=6}
+C {iopin.sym} -600 -660 0 0 {name=p7 lab=rs sim_pinnumber=7}
+C {iopin.sym} -600 -620 0 0 {name=p8 lab=pcas sim_pinnumber=8}
+C {lab_pin.sym} -440 -420 0 0 {name=l1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -440 380 0 0 {name=l2 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} -300 -300 0 0 {name=Mbd L=2 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -260 -300 2 0 {name=l3 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} -280 -140 0 0 {name=Rrb W=1 L=1076 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -320 -140 0 0 {name=l4 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -300 0 0 0 {name=Mbsw L=0.5 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 -110 0 0 {name=l5 sig_type=std_logic lab=nbr}
+C {lab_pin.sym} -340 0 0 0 {name=l6 sig_type=std_logic lab=en}
+C {lab_pin.sym} -260 0 2 0 {name=l7 sig_type=std_logic lab=vss}
+T {350 kohm, bias leg near 2.4 uA} -250 -160 0 0 0.2 0.2 {}
+T {enable switch} -250 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -140 -300 0 0 {name=Mbpu L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -100 -300 2 0 {name=l8 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -180 -300 0 0 {name=l9 sig_type=std_logic lab=en}
+C {lab_pin.sym} -200 -240 3 0 {name=l10 sig_type=std_logic lab=nb}
+T {tail off while disabled} -200 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -340 0 0 {name=Mtail L=2 W=44 nf=4 mult=1 ad=6.38 pd=45.16 as=9.57 ps=67.74 nrd=0.00659091 nrs=0.00659091 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 240 -340 2 0 {name=l11 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 -260 3 0 {name=l12 sig_type=std_logic lab=cs}
+T {44/2 um, 10 uA at tt: pair gm over four times the old} 260 -330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -180 0 0 {name=Min1 L=2 W=160 nf=8 mult=1 ad=23.2 pd=162.32 as=29 ps=202.9 nrd=0.0018125 nrs=0.0018125 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -180 0 0 {name=Min2 L=2 W=160 nf=8 mult=1 ad=23.2 pd=162.32 as=29 ps=202.9 nrd=0.0018125 nrs=0.0018125 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -40 -180 0 0 {name=l13 sig_type=std_logic lab=vi}
+C {lab_pin.sym} 360 -180 0 0 {name=l14 sig_type=std_logic lab=sense}
+T {160/2 um, weak inversion near 5 uA, gm/I 17 /V} -140 -120 0 0 0.2 0.2 {}
+T {sense is joined to rs at the trim resistor} 300 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=Mld1 L=8 W=12 nf=1 mult=1 ad=3.48 pd=24.58 as=3.48 ps=24.58 nrd=0.0241667 nrs=0.0241667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 260 0 0 {name=Mld2 L=8 W=12 nf=1 mult=1 ad=3.48 pd=24.58 as=3.48 ps=24.58 nrd=0.0241667 nrs=0.0241667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 160 0 0 {name=l15 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 40 260 2 0 {name=l16 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 440 260 2 0 {name=l17 sig_type=std_logic lab=vss}
+T {12/8 um: gm 0.67 of the pair's, vgs leaves 0.24 V on the pair at 125 C} -160 320 0 0 0.2 0.2 {}
+C {lab_pin.sym} 600 60 3 0 {name=l18 sig_type=std_logic lab=gate}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 200 0 0 {name=Ccc model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+T {3.2 pF on the follower gate, 60 deg or more at every corner} 620 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 200 0 0 {name=Mgpd L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 680 200 0 0 {name=l19 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 760 200 2 0 {name=l20 sig_type=std_logic lab=vss}
+T {follower off while disabled} 760 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 60 0 0 {name=Mfol L=1 W=20 nf=2 mult=1 ad=2.9 pd=20.58 as=5.8 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 10 3 0 {name=l21 sig_type=std_logic lab=pcas}
+C {lab_pin.sym} 920 110 1 0 {name=l22 sig_type=std_logic lab=rs}
+C {lab_pin.sym} 940 60 2 0 {name=l23 sig_type=std_logic lab=vss}
+T {20/1 um, its gate sits near d1, low systematic offset} 940 100 0 0 0.2 0.2 {}

@@ -1,4 +1,4 @@
-"""Phase and gain margin of the voltage-to-current converter loop"""
+"""Phase and gain margin of the voltage-to-current converter loop in both mirror phases"""
 
 import argparse
 import math
@@ -12,6 +12,9 @@ from . import cli
 from .waveform import MeasureError
 
 CODES = (0, 127)
+
+# mirror phases and the suffix of their files; phase A keeps the plain names
+PHASES = (("a", ""), ("b", "_phase_b"))
 MIN_DC_GAIN_DB = 20.0
 MAX_OFFSET_MV = 5.0
 
@@ -118,33 +121,34 @@ def margins(frequency, gain, label="T"):
 
 
 def analyse(folder):
-    """Per-code figures and the worst margins over codes 0 and 127."""
+    """Per-code and per-phase figures, and the worst margins over codes 0 and 127 in both phases."""
     folder = Path(folder)
     found = {}
-    for code in CODES:
-        print(f"reading code {code}")
+    for phase, tag in PHASES:
+        for code in CODES:
+            print(f"reading code {code}, phase {phase}")
 
-        # check that the converter regulates
-        vi, rs = read_operating_point(folder / f"loop_op_code{code}.txt")
-        offset_mv = (rs - vi) * 1000
-        print(f"vi_code{code}_mv = {vi * 1000:.4f}")
-        print(f"offset_code{code}_mv = {offset_mv:.4f}")
-        if abs(offset_mv) > MAX_OFFSET_MV:
-            raise MeasureError(f"code {code}: rs is {offset_mv:.2f} mV from vi, so the converter does not regulate")
+            # check that the converter regulates
+            vi, rs = read_operating_point(folder / f"loop_op_code{code}{tag}.txt")
+            offset_mv = (rs - vi) * 1000
+            print(f"vi_code{code}{tag}_mv = {vi * 1000:.4f}")
+            print(f"offset_code{code}{tag}_mv = {offset_mv:.4f}")
+            if abs(offset_mv) > MAX_OFFSET_MV:
+                raise MeasureError(f"code {code}, phase {phase}: rs is {offset_mv:.2f} mV from vi, so the converter does not regulate")
 
-        # measure the loop gain
-        frequency, gain = read_response(folder / f"loop_code{code}.txt")
-        figures = margins(frequency, gain, f"code {code}")
-        print(f"dc_gain_code{code}_db = {figures['dc_gain_db']:.3f}")
-        print(f"ugf_code{code}_mhz = {figures['ugf_hz'] / 1e6:.5f}")
-        print(f"pm_code{code}_deg = {figures['pm_deg']:.3f}")
-        print(f"gm_code{code}_db = {figures['gm_db']:.3f}")
-        if figures["bound"]:
-            print(f"note: at code {code} the phase never reaches -180 deg up to {frequency[-1] / 1e9:.3g} GHz, "
-                  f"so gm_code{code}_db is a lower bound, the least -20 log10 |T| above the unity-gain frequency")
-        else:
-            print(f"f180_code{code}_mhz = {figures['f180_hz'] / 1e6:.5f}")
-        found[code] = figures
+            # measure the loop gain
+            frequency, gain = read_response(folder / f"loop_code{code}{tag}.txt")
+            figures = margins(frequency, gain, f"code {code}, phase {phase}")
+            print(f"dc_gain_code{code}{tag}_db = {figures['dc_gain_db']:.3f}")
+            print(f"ugf_code{code}{tag}_mhz = {figures['ugf_hz'] / 1e6:.5f}")
+            print(f"pm_code{code}{tag}_deg = {figures['pm_deg']:.3f}")
+            print(f"gm_code{code}{tag}_db = {figures['gm_db']:.3f}")
+            if figures["bound"]:
+                print(f"note: at code {code}, phase {phase} the phase never reaches -180 deg up to {frequency[-1] / 1e9:.3g} GHz, "
+                      f"so gm_code{code}{tag}_db is a lower bound, the least -20 log10 |T| above the unity-gain frequency")
+            else:
+                print(f"f180_code{code}{tag}_mhz = {figures['f180_hz'] / 1e6:.5f}")
+            found[phase, code] = figures
 
     print(f"phase_margin_deg = {min(figures['pm_deg'] for figures in found.values()):.3f}")
     print(f"gain_margin_db = {min(figures['gm_db'] for figures in found.values()):.3f}")
