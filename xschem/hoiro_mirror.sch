@@ -96,10 +96,10 @@ C {lab_pin.sym} 440 -300 2 0 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -200 -230 1 0 {name=l4 sig_type=std_logic lab=pbias}
 T {32/1 um, as the comparator tail's unit, so pbias stays} -20 -250 0 0 0.2 0.2 {}
 T {mismatch cancels over a period, so no larger unit} 380 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -100 -60 0 0 {name=Ms1i L=0.15 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -60 0 0 {name=Ms1o L=0.15 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -60 0 0 {name=Ms2i L=0.15 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -60 0 0 {name=Ms2o L=0.15 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -100 -60 0 0 {name=Ms1i L=0.18 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -60 0 0 {name=Ms1o L=0.18 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -60 0 0 {name=Ms2i L=0.18 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -60 0 0 {name=Ms2o L=0.18 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -140 -60 0 0 {name=l5 sig_type=std_logic lab=polb}
 C {lab_pin.sym} -60 -60 2 0 {name=l6 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 60 -60 0 0 {name=l7 sig_type=std_logic lab=pol}

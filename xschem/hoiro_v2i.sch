@@ -99,7 +99,7 @@ C {sky130_fd_pr/nfet_01v8.sym} -300 0 0 0 {name=Mbsw L=0.5 W=2 nf=1 mult=1 ad=0.
 C {lab_pin.sym} -280 -110 0 0 {name=l5 sig_type=std_logic lab=nbr}
 C {lab_pin.sym} -340 0 0 0 {name=l6 sig_type=std_logic lab=en}
 C {lab_pin.sym} -260 0 2 0 {name=l7 sig_type=std_logic lab=vss}
-T {350 kohm, bias leg near 2.4 uA} -250 -160 0 0 0.2 0.2 {}
+T {350 kohm, bias leg near 2.4 uA} -440 -100 0 0 0.2 0.2 {}
 T {enable switch} -250 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -140 -300 0 0 {name=Mbpu L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -100 -300 2 0 {name=l8 sig_type=std_logic lab=vdd}
@@ -109,7 +109,7 @@ T {tail off while disabled} -200 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -340 0 0 {name=Mtail L=2 W=44 nf=4 mult=1 ad=6.38 pd=45.16 as=9.57 ps=67.74 nrd=0.00659091 nrs=0.00659091 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 240 -340 2 0 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 -260 3 0 {name=l12 sig_type=std_logic lab=cs}
-T {44/2 um, 10 uA at tt: pair gm over four times the old} 260 -330 0 0 0.2 0.2 {}
+T {44/2 um, 10 uA at tt: pair gm over four times the old} 320 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -180 0 0 {name=Min1 L=2 W=160 nf=8 mult=1 ad=23.2 pd=162.32 as=29 ps=202.9 nrd=0.0018125 nrs=0.0018125 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -180 0 0 {name=Min2 L=2 W=160 nf=8 mult=1 ad=23.2 pd=162.32 as=29 ps=202.9 nrd=0.0018125 nrs=0.0018125 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -40 -180 0 0 {name=l13 sig_type=std_logic lab=vi}
@@ -124,7 +124,7 @@ C {lab_pin.sym} 440 260 2 0 {name=l17 sig_type=std_logic lab=vss}
 T {12/8 um: gm 0.67 of the pair's, vgs leaves 0.24 V on the pair at 125 C} -160 320 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 60 3 0 {name=l18 sig_type=std_logic lab=gate}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 200 0 0 {name=Ccc model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
-T {3.2 pF on the follower gate, 60 deg or more at every corner} 620 210 0 0 0.2 0.2 {}
+T {3.2 pF on the follower gate, 60 deg or more at every corner} 480 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 200 0 0 {name=Mgpd L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 680 200 0 0 {name=l19 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 760 200 2 0 {name=l20 sig_type=std_logic lab=vss}
