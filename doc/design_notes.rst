@@ -146,3 +146,310 @@ ff_hot it toggled twice during start-up (half periods of 21 ns and 4 ns at code 
 because a narrow glitch of cmp clocks the flip-flop without a full-width pulse through the
 blanking RC, so the blanking never starts. The blanking must start on the phase change
 itself before this comparator can be used, and the row stays open until then.
+
+
+Second revision
+===============
+
+The notes below record the work that added the swapping mirror, the converter sized for noise,
+the coarse range select, the resized comparator and the blanking started by the phase change.
+Every run was made on 2026-12-23 with ``signoff sim`` on the schematic netlists, or with study
+decks built from a signoff run folder where a note says so.
+
+Study decks were not committed. Noise figures are .noise runs of the reference path at code 64, tt, with the ramp
+held at vth/2 and the comparator as the load on pbias and pcas.
+
+Ramp current noise by block
+---------------------------
+
+Density of the ramp current at 300 kHz, split by device over 200 to 400 kHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Before (pA/rtHz)
+     - After (pA/rtHz)
+   * - converter
+     - 3.86
+     - 1.60
+   * - mirror
+     - 1.42
+     - 1.42
+   * - divider (vi tap)
+     - 1.00
+     - 0.99
+   * - trim resistor
+     - 0.94
+     - 0.94
+   * - total
+     - 4.32
+     - 2.55
+
+The converter tail went from 2.4 to 9.7 uA (44/2 um), the pair to 160/2 um (gm 85 uS at tt,
+gm/I 17 /V) and the loads to 12/8 um (gm 57 uS). A 320/2 um pair gained only 2%. Loads of
+4/16 um cut the load noise further but left the pair 36 mV across it at ff_hot, where it fell
+into triode and rs stood 59 mV from vi. With 12/8 um loads the pair keeps at least 0.24 V at
+ss and ff, 125 C, 1.62 V. The mirror stays at 32/1 um units in weak inversion, because pbias
+sets the comparator tail and there is no headroom at ss_cold for a strongly inverted unit
+(pcas is 0.29 V at code 127). Its slow noise now cancels over a period, like its mismatch.
+The jitter bench does not model that cancellation.
+
+Compensation
+------------
+
+With 1.4 pF (cc 36 um) the phase margin at ff_hot, code 127 was 56 deg. With 3.2 pF (40 um)
+the loop bench gives 63.0, 67.4 and 59.4 deg and 22.6, 23.5 and 22.5 dB at tt, ss_cold and
+ff_hot, both phases, codes 0 and 127.
+
+Converter chop dropped
+----------------------
+
+A chopped 5T converter (eight nfet switches, load diode and output swapped with pol) was
+built as a study cell. A transient of the reference path with the phase toggling at 1 MHz
+gave a mean ramp current against the static converter of -0.20% at -40 C, -0.06% at 27 C
+and +0.26% at 125 C (tt), although d1 and the follower gate were matched within about 0.1 V.
+The charge of the swapped drain node does not cancel, as the review found. The converter
+offset is static (0.54 mV sigma, its change from 27 C to -40 or 125 C adds under 0.05% to
+the frequency spread), so the chop was dropped and the trim removes the offset.
+
+Mirror swap
+-----------
+
+The swap switches at L 0.15 um made the DC operating point at -40 C end in NaN in some
+decks (plds split, ff). At L 0.18 um the same decks converge. Under the present logic the
+ramp that starts on the released capacitor begins within 2 mV of ground (whole oscillator,
+tt, code 0), so the steering causes no kick.
+
+Mismatch, reference path only (fixed seeds 1 to 40, DC at code 64):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Plain design
+     - Swapped mirror
+   * - ramp current over vth, phase A, sigma
+     - 2.31%
+     - 2.11%
+   * - phase B, sigma
+     - 2.28%
+     - 1.96%
+   * - frequency (harmonic mean of both phases), sigma, 27 C
+     - 1.89%
+     - 0.66%
+   * - change of each sample from 27 to -40 C, sigma
+     - 0.42%
+     - 0.05%
+   * - converter offset sigma
+     - 0.72 mV
+     - 0.54 mV
+
+Whole oscillator, code 64, tt, mismatch in the four reference leaves only, seeds 1 to 6:
+2.42% sigma plain, 0.65% with the swapped mirror.
+
+Divider share
+-------------
+
+An override of the resistor corner parameters by .param lines after the library, or before
+it, has no effect in ngspice. A header with an edited copy of parameters_res_nom.spice does.
+The width deltas of res_high_po and res_generic_nd come from sw_polycd and sw_activecd in the
+FET parameter files, so the split corners use edited copies of both (tt FETs, 1.8 V):
+phdl is res_high_po 370 ohm/sq, heads 1.125, res_generic_po 55.6, polycd +5.5 nm with
+res_generic_nd 108 ohm/sq, activecd -22.5 nm, and plds the reverse.
+
+DC drift of ramp current over vth (-40 C / 125 C against 27 C, code 64), share scaled by a
+(a 1.0 is the present 0.633):
+
+.. list-table::
+   :header-rows: 1
+
+   * - a (share)
+     - tt
+     - ss_cold
+     - ff_hot
+     - phdl
+     - plds
+   * - 0.90 (0.570)
+     - -1.09/-1.60
+     - -1.24/-1.55
+     - -0.92/-1.75
+     - -1.44/-1.15
+     - -0.66/-2.12
+   * - 0.95 (0.602)
+     - -1.31/-1.32
+     - -1.42/-1.22
+     - -1.14/-1.46
+     - -1.66/-0.86
+     - n.a./-1.84
+   * - 1.00 (0.633)
+     - -1.54/-1.02
+     - n.a.
+     - -1.37/-1.15
+     - -1.87/-0.55
+     - n.a.
+   * - 1.05 (0.665)
+     - -1.78/-0.70
+     - -1.87/-0.60
+     - -1.61/-0.83
+     - -2.09/-0.23
+     - n.a./-1.22
+
+The DC minimax lies near a 0.97 (share 0.614), set by phdl at -40 C against plds at 125 C,
+about 1.73% where the present share gives 1.87% at phdl. Some DC points at -40 C still fail
+to converge (n.a.), and one run hung. The share was not changed in this cut.
+
+Range at ff_hot
+---------------
+
+trim_code0 at ff_hot is 0.952 MHz against at most 0.95 (trim bench), 0.946 before. The
+converter's systematic offset at code 0 rose from 0.21 to 0.49 mV at ff_hot (loop bench),
+which gives about 0.3%. A 12/1 um follower lowers it to 0.30 mV but moves code 127 at tt
+to -0.24 mV. The coarse select is expected to re-centre the range.
+
+
+Resized comparator adopted
+--------------------------
+
+The comparator of attempt 4 was taken over unchanged: 24/0.75 um pair in its own well,
+4/8 um nfet loads, 0.35/600 um res_high_po clamp (about 600 kohm), 1/1 um gain stage on a
+64/1 um load, and a 128/1 um tail (about 19 uA). It met its own rows with margin, so no
+further sizing was needed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - tdA + tdB shift over 1.62 to 1.98 V (comparator_delay), ns
+     - 0.388
+     - 1.365
+     - 1.082
+   * - tail source-drain voltage at the trip (comparator_tail), V
+     - 0.447
+     - 0.199
+     - 0.730
+   * - comparator jitter term (jitter), ns
+     - 0.296
+     - 0.327
+     - 0.290
+
+A per-device .noise summary of the comparator at tt (output at d2, 250 kHz to 1 GHz) puts
+the loads first (Mn2 2.1 mV, Mn1 1.4 mV), then the pair (1.9 mV each) and the tail
+(1.3 mV, seen through the unequal loads), of 4.2 mV in all. The input switches give
+0.75 mV each. A lower comparator term would cost bandwidth and so delay shift, and the
+term is well below the ramp current's, so the sizes were frozen.
+
+Jitter split by block
+---------------------
+
+The jitter bench now keeps each device's own spectrum in the ramp-current run (ngspice's
+per-device noise summary, written as an ASCII raw file), and the estimate splits the
+current term by leaf. At tt (ns rms): comparator 0.296, threshold 0.211, current 0.769, of
+which converter 0.675, mirror 0.287, divider 0.166, trim resistor 0.157, other 0.008. The
+estimate is 0.851 ns. The largest single device is the converter's nfet load (xmld2).
+
+Blanking started by the phase change
+------------------------------------
+
+The review found that an RC into one inverter gives qw = NOT q, so ready would only be high
+inside the window. The delay is non-inverting: an RC (res_high_po 0.35/190 um, MIM
+20 x 20 um) into a buf_1, and ready = q XNOR qw.
+
+With the RC fed by q alone there is still no escape when cmp is already high before the
+first toggle. A comparator without tail current drives cmp high in phase B (o2 is pulled
+high, and the polarity swap passes o3). A DC sweep of the supply with the released
+capacitor at 0.4 V (study deck) showed the comparator dead below about 0.8 V at tt, 0.9 V
+at ss_cold and 0.6 V at ff_hot, with cmp high in phase B throughout. Then clkint is high from
+power-up, q and qw agree, ready stays high and no edge ever comes. The RC is therefore fed
+by q XOR clkint. In normal operation clkint is high for well under 1 ns, so the RC input
+is q moved by that pulse. While clkint stays high, qw moves after one window, ready falls,
+clkint falls, and one window later ready rises again and gives a clock edge.
+
+Whole-oscillator study decks (codes 0 and 127) gave these ready-low windows, the longer one
+after q falls, because the buffer trips below mid-supply:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code
+     - window, ns
+     - shortest half period, ns
+   * - tt, 127
+     - 82 and 111
+     - 358
+   * - ss_cold, 127
+     - 106 and 158
+     - 472
+   * - ff_hot, 127
+     - 62 and 87
+     - 244
+   * - ff_hot, 0
+     - 80 and 99
+     - 525
+
+In every window cmp stayed below 2 mV after the swap and was low at the window's end, and
+no clkint edge came inside a window, so the escape does not fire in normal operation. The
+21 ns of comparator settling seen before came with the old reset order; with the new one
+cmp falls at the swap.
+
+Reset sequence
+--------------
+
+rst1 = NAND(sa, en) and rst2 = NAND(sb, en), which is NOT sa OR en_b. Measured from the pol
+edge in the study decks at code 127 (ns):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - old switch opens
+     - old capacitor resets
+     - new switch closes
+     - new capacitor released
+   * - tt
+     - 0.03
+     - 0.37
+     - 0.48
+     - 0.86
+   * - ss_cold
+     - 0.02
+     - 0.60
+     - 0.47
+     - 0.99
+   * - ff_hot
+     - 0.01
+     - 0.32
+     - 0.37
+     - 0.70
+
+Both capacitors are in reset from the old reset to the new release, 0.4 to 0.5 ns.
+
+Power-up bench
+--------------
+
+The supply now ramps from 0.7 V, where the comparator is dead at tt and ss_cold and
+the logic holds its state. The first version set only the flip-flop's slave node. With cmp
+high the clock is high, so the slave follows the master, and the master left to the
+operating point flipped the state 0.1 us after the start, which gave the faulty logic the
+edge it needs. The master node (a_543_47#) is now set as well. The blanking node qrc is set
+too, because with cmp high the operating point balanced the blanking loop at mid-supply.
+
+Coarse ladder off centre
+------------------------
+
+The first coarse select put 7.2 pF fixed and units of 0.8 and 1.6 pF on each ramp (7.2 to
+9.6 pF). Worked through the measured corners, it left code 127 near 1.06 MHz at ss_cold with
+the slow split corner, so 3 sigma of the remaining reference mismatch would have taken it
+below 1.05 MHz. A fixed part of 6.6 pF with 1 and 2 pF units (6.6 to 9.6 pF) was chosen. With
+the split resistor corners the split bench then gave 1.104 MHz at code 127 and coarse code 0
+at ss_cold (poly high, diffusion low) and 0.886 MHz at code 0 and coarse code 3 at ff_hot
+(poly low, diffusion high), 5.1% and 6.7% beyond the marks (split bench, schematic, before the
+reference path was changed).
+
+Split resistor corners
+----------------------
+
+(first figures) split bench at ss_cold, poly high and diffusion low: drift 1.85%, supply 0.29%.

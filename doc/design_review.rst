@@ -157,3 +157,114 @@ covers it. A case whose part is not built yet is listed in ``signoff/pending``.
        follow the poly corners (finding 14), so the final divider runs at 4 uA with
        1.5 um res_generic_nd, about 0.2% leakage at 125 C.
      - drift bench, every corner
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and waveforms, and its reference path and comparator were
+run alone at tt. The fixes that changed the architecture (swapping mirror, coarse select,
+blanking) were then written up as a changed plan and reviewed by a reviewer who read only the
+specification and that plan and worked concrete cases through it. Both sets of findings are
+below, the plan review's from row 26 on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 19
+     - The reference current is not matched well enough: 2.35% sigma at code 64 from a DC
+       mismatch run of the reference path, 2.15% of it from the mirror's weak-inversion
+       units, with 0.49% sigma of added drift at -40 C.
+     - high
+     - The mirror's two main devices exchange input and output with the phase, through
+       pfet switches between their drains and the cascode sources, and the output cascode
+       is steered to the ramp that runs. The converter offset (0.54 mV sigma) is static and
+       is trimmed out, so the converter is not chopped (row 28).
+     - reference_mismatch bench, 30 fixed-seed samples at tt in the whole oscillator, rows
+       reference_mismatch_shift, reference_mismatch_drift and reference_mismatch_supply
+   * - 20
+     - Seven bits at 0.6% cannot hold the range once resistors sit at split corners and
+       mismatch is added.
+     - high
+     - A two-bit coarse select (ports coarse0 and coarse1) adds 1 and 2 pF units to a
+       6.6 pF ramp capacitor. The trim rows at each corner use the coarse code that the
+       procedure picks at trim code 64. Start-up runs in the power-up setting, coarse
+       code 0.
+     - trim, trimmed and startup benches at every corner; split bench (rows split_trim_code0,
+       split_trim_code127, split_temperature_drift, split_supply_sensitivity)
+   * - 21
+     - Period jitter misses its limit (1.10 and 1.37 ns at tt and ss_cold), and most of the
+       ramp current's noise is the converter's own.
+     - high
+     - Converter tail at 9.7 uA, 160/2 um pair and 12/8 um loads (current noise at 300 kHz
+       from 4.32 to 2.55 pA/rtHz), the resized comparator, terms printed by block.
+     - jitter bench, every corner
+   * - 22
+     - The blanking never acts, because clkint is only 0.7 ns wide.
+     - high
+     - The blanking RC is fed by q XOR clkint and read through a buffer, and
+       ready = q XNOR qw. ready falls for 62 to 158 ns after each toggle, and at the end of
+       the window a cmp that is still high clocks the flip-flop again.
+     - powerup bench (supply ramp from 0.7 V with en high, both flip-flop states, cmp high
+       while the comparator is dead), startup and trim benches at every corner
+   * - 23
+     - vth dips by 12 to 13 mV at each phase change and recovers within about 200 ns.
+     - low
+     - None needed while both halves see it alike. The model must take vth at the trip.
+     - model agreement row (pending with the model)
+   * - 24
+     - Thin margins at the kit corners (trim ends 0.4 to 0.5%, start-up 6% at ss_cold).
+     - medium
+     - The coarse select and the faster converter. See the README for the rows that keep
+       less than 20% in hand.
+     - every row at every corner
+   * - 25
+     - The schematics did not show their circuits.
+     - medium
+     - Every changed leaf is drawn with the stack from supply to ground, signals left to
+       right and wires for the topology, with the reason for each size beside the device.
+     - reading the schematics; the comparator's layout is checked against its schematic
+       by LVS
+   * - 26
+     - The planned blanking delay, an RC into one inverter, gives qw = NOT q, so ready would
+       be high only inside the window and the real trip would be blocked.
+     - high
+     - The delay is non-inverting (RC into a buffer) and ready = q XNOR qw.
+     - startup, trim and powerup benches at every corner
+   * - 27
+     - A coarse ladder of 7.2 pF plus 0.8 pF steps leaves code 127 near 1.06 MHz at ss_cold
+       with the slow split corner, below 1.05 MHz at 3 sigma of the remaining mismatch.
+     - high
+     - 6.6 pF fixed with 1 and 2 pF units. The split bench then gave 1.104 MHz at code 127
+       (ss_cold, poly high, diffusion low) and 0.886 MHz at code 0 (ff_hot, poly low,
+       diffusion high) before the reference path changed.
+     - split bench at every corner, reference_mismatch_shift row
+   * - 28
+     - A chopped converter swaps drains that sit 0.1 to 0.2 V apart, so each chop dumps a
+       charge that does not cancel and grows with temperature (0.77% from 27 to 125 C).
+     - high
+     - The chop was dropped. A chopped study cell moved the mean ramp current by -0.20%,
+       -0.06% and +0.26% at -40, 27 and 125 C, and the static offset is trimmed out.
+     - drift bench, reference_mismatch_drift row
+   * - 29
+     - A 10 uA converter tail with 1 pF of compensation leaves 34 to 40 degrees of phase
+       margin.
+     - medium
+     - 3.2 pF of compensation. The loop bench gives at least 57 degrees at every corner,
+       codes 0 and 127, both phases.
+     - loop bench, every corner
+   * - 30
+     - Long narrow converter loads leave the pair without drain-source voltage at 125 C.
+     - medium
+     - 12/8 um loads, which leave the pair at least 0.24 V at ss and ff, 125 C, 1.62 V.
+     - drift bench at ff_hot, loop bench
+   * - 31
+     - The planned current budget of 52 uA left out the mirror's second branch.
+     - low
+     - None needed, the measured current is within the row.
+     - current bench at tt

@@ -5,8 +5,9 @@ V {}
 S {}
 E {}
 T {HOIRO logic} -400 -300 0 0 0.5 0.5 {}
-N 140 -20 120 -20 {lab=cmp}
-N 140 20 120 20 {lab=ready}
+N 140 -40 120 -40 {lab=cmp}
+N 140 0 120 0 {lab=ready}
+N 140 40 120 40 {lab=en}
 N 260 0 340 0 {lab=clkint}
 N 340 0 340 -20 {lab=clkint}
 N 340 -20 430 -20 {lab=clkint}
@@ -113,9 +114,10 @@ C {opin.sym} -360 940 0 0 {name=p30 lab=tb3 sim_pinnumber=30}
 C {opin.sym} -360 980 0 0 {name=p31 lab=tb4 sim_pinnumber=31}
 C {opin.sym} -360 1020 0 0 {name=p32 lab=tb5 sim_pinnumber=32}
 C {opin.sym} -360 1060 0 0 {name=p33 lab=tb6 sim_pinnumber=33}
-C {sky130_stdcells/and2_1.sym} 200 0 0 0 {name=xgate VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 120 -20 0 0 {name=l1 sig_type=std_logic lab=cmp}
-C {lab_pin.sym} 120 20 0 0 {name=l2 sig_type=std_logic lab=ready}
+C {sky130_stdcells/and3_1.sym} 200 0 0 0 {name=xgate VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 120 -40 0 0 {name=l1 sig_type=std_logic lab=cmp}
+C {lab_pin.sym} 120 0 0 0 {name=l2 sig_type=std_logic lab=ready}
+C {lab_pin.sym} 120 40 0 0 {name=l2en sig_type=std_logic lab=en}
 C {lab_pin.sym} 340 -20 3 0 {name=l3 sig_type=std_logic lab=clkint}
 C {sky130_stdcells/dfrbp_1.sym} 520 0 0 0 {name=xff VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 400 0 0 0 {name=l4 sig_type=std_logic lab=qn}
@@ -211,7 +213,7 @@ C {sky130_stdcells/inv_1.sym} 1040 1440 0 0 {name=xit6 VGND=vss VNB=vss VPB=vdd 
 C {lab_pin.sym} 980 1440 0 0 {name=l65 sig_type=std_logic lab=trim6}
 C {lab_pin.sym} 1100 1440 2 0 {name=l66 sig_type=std_logic lab=tb6}
 T {clock gating and toggle flip-flop} -40 -120 0 0 0.3 0.3 {}
-T {clkint = cmp AND ready} 120 50 0 0 0.2 0.2 {}
+T {clkint = cmp AND ready AND en: no free-running blanking loop while disabled} 80 60 0 0 0.2 0.2 {}
 T {toggles on each clkint edge, cleared while en is low} 440 50 0 0 0.2 0.2 {}
 T {blanking window started by the phase change} -40 180 0 0 0.3 0.3 {}
 T {u = q XOR clkint} 120 350 0 0 0.2 0.2 {}
