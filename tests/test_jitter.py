@@ -13,7 +13,7 @@ FREQUENCY = np.logspace(1, 9, 161)
 
 ELECTRON = 1.602176634e-19
 
-# a run with round numbers: T/2 = 8.1 pF 0.3 V / 2 uA = 1215 ns
+# a run with round numbers: T/2 = 7.7 pF 0.3 V / 2 uA = 1155 ns
 CURRENT = 2e-6
 THRESHOLD = 0.3
 HALF = jitter.CAPACITANCE * THRESHOLD / CURRENT
@@ -153,7 +153,7 @@ def test_comparator_term_from_a_flat_spectrum(tmp_path, capsys):
     assert found["comparator_gain"] == pytest.approx(8.0)
     assert found["comparator_noise_uv"] == pytest.approx(volts * 1e6, rel=1e-3)
     assert found["jitter_comparator_ns"] == pytest.approx(math.sqrt(2) * volts / SLOPE * 1e9, rel=1e-3)
-    assert found["half_period_ns"] == pytest.approx(1215.0)
+    assert found["half_period_ns"] == pytest.approx(1155.0)
     assert found["period_jitter_ns"] == pytest.approx(found["jitter_comparator_ns"], rel=1e-6)
 
 

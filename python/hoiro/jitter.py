@@ -2,7 +2,7 @@
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the
 period jitter is estimated from three .noise spectra at the oscillator's operating point.
-Densities are one-sided, as ngspice writes them. C = 8.1 pF is the 8 pF MIM capacitor and
+Densities are one-sided, as ngspice writes them. C = 7.7 pF is the 7.6 pF of coarse code 1 and
 the ramp node's share.
 
     s = I / C,  T/2 = C vth / I,  fosc = 1 / T
@@ -35,7 +35,7 @@ import numpy as np
 
 from .waveform import MeasureError, read
 
-CAPACITANCE = 8.1e-12
+CAPACITANCE = 7.7e-12
 GRID_PER_DECADE = 400
 WINDOW_STEPS = 32
 WINDOW_CYCLES = 200

@@ -1,46 +1,54 @@
 # HOIRO
 
 HOIRO is a 1 MHz trimmed RC relaxation oscillator for SKY130 (sky130A), built for an
-automotive sensor-interface chip. A 7-bit trim code sets it to within 0.5% of 1 MHz at the
-trim supply and temperature, and it holds about 2.5% over 1.62 to 1.98 V and -40 to 125 C.
+automotive sensor-interface chip. A two-bit coarse select and a 7-bit trim code set it to
+within 0.5% of 1 MHz at the trim supply and temperature, and it holds about 2.5% over 1.62 to
+1.98 V and -40 to 125 C.
 
-One comparator serves two 8 pF timing capacitors. In phase A the first capacitor ramps
-against the threshold while the second is held in reset, in phase B the roles change, and
-the comparator's inputs and output polarity swap with the phase. The comparator offset
-lengthens one half period and shortens the other by the same time, so it cancels over a full
-period. The period is
+One comparator serves two timing capacitors. In phase A the first capacitor ramps against the
+threshold while the second is held in reset, in phase B the roles change, and the
+comparator's inputs and output polarity swap with the phase. The comparator offset lengthens
+one half period and shortens the other by the same time, so it cancels over a full period.
+The reference mirror uses the same technique: its two main devices exchange the input and
+output roles with the phase, so a mismatch e gives the ramps I(1 + e) and I(1 - e) and
+cancels to first order over the period. The period is
 
     T = 2 Ceff R (vth / vi) + 2 td
 
-where R is the trim resistor, vth and vi are two taps of one divider, and td is the delay of
-one edge through comparator and logic. The supply cancels in the tap ratio.
+where R is the trim resistor, vth and vi are two taps of one divider, Ceff is the ramp
+capacitance that the coarse code selects, and td is the delay of one edge through comparator
+and logic. The supply cancels in the tap ratio.
 
 ## Block diagram
 
 ```
  vdd ──┬──────────────┬──────────────┬───────────────────────────────┐
        │              │              │                               │
-  [divider]──vi──>[v2i: OTA + follower]──pcas──>[mirror]──ich1, ich2──>[caps C1 C2]
-       │   ^trim          │                        │ pbias, pcas        │ reset
+  [divider]──vi──>[v2i: OTA + follower]──pcas──>[mirror]──ich1, ich2──>[caps C1 C2]<──coarse
+       │   ^trim          │                     ^  │ pbias, pcas        │ reset
        │                [trimres]<──trim           v                    v
        └──── vth ─────────────────────────────>[comparator + swap]──cmp──>[logic]──> clk
-                                                   ^ sa, sb, pol           │
+                                        pol, polb  ^ sa, sb, pol           │
                                                    └───────────────────────┘
 ```
 
 | Leaf | Contents |
 | --- | --- |
 | hoiro_divider | res_high_po top and middle, two complementary binary-weighted res_generic_nd sections that slide the vi tap, pfet power-down header, MIM filter capacitors |
-| hoiro_v2i | five-transistor OTA with a pfet pair, nfet follower, 1 pF compensation, own bias leg |
+| hoiro_v2i | five-transistor OTA (160/2 um pfet pair, 12/8 um nfet loads, 9.7 uA tail), nfet follower, 3.2 pF compensation, own bias leg |
 | hoiro_trimres | 285 r fixed plus seven binary-weighted segments, each bypassed by an nfet scaled with its segment |
-| hoiro_mirror | pfet low-voltage cascode mirror with a series-resistor cascode bias, outputs to C1 and C2 |
-| hoiro_caps | two 8 pF cap_mim_m3_1 capacitors with nfet reset switches |
-| hoiro_comparator | input swap switches, pfet preamplifier with clamped nfet load, gain stage, inverters, output polarity swap |
-| hoiro_logic | sky130_fd_sc_hd toggle flip-flop, blanking, break-before-make phases, trim buffers, clock buffer |
+| hoiro_mirror | pfet low-voltage cascode mirror whose two main devices swap input and output roles with the phase, output cascode steered to the running ramp, series-resistor cascode bias |
+| hoiro_caps | two 6.6 pF cap_mim_m3_1 capacitors with nfet reset switches, and on each a 1 pF and a 2 pF unit that the coarse code switches in |
+| hoiro_comparator | input swap switches, 24/0.75 um pfet pair in its own well with 4/8 um nfet loads and a 600 kohm clamp, gain stage, inverters, output polarity swap; drawn in Magic (layout/) |
+| hoiro_logic | sky130_fd_sc_hd toggle flip-flop, blanking started by the phase change (about 100 ns), break-before-make phases, trim buffers, clock buffer |
 
 The leaves are xschem schematics in `xschem/`. The top level `spice/hoiro.spice` joins them
 with estimated wire loads. The trim law is f proportional to (285 + code)/(412 - code): the
-code moves vi up the divider and shortens R at the same time.
+code moves vi up the divider and shortens R at the same time. Each step of the coarse code
+lowers f by about 12%, so the four coarse ranges overlap widely and every corner, split
+resistor corners included, has a coarse code that puts 1 MHz well inside codes 0 to 127. The
+production procedure sets the coarse code first (the one whose f at trim code 64 lies
+nearest 1 MHz) and then runs the 7-bit search.
 
 ## Ports
 
@@ -50,6 +58,7 @@ code moves vi up the divider and shortens R at the same time.
 | vss | ground | |
 | en | input | High runs the oscillator. Low powers every branch down, resets the phase and discharges both capacitors. |
 | trim0 to trim6 | input | Trim code, trim6 is the MSB. Code 0 gives the lowest frequency and code 127 the highest. |
+| coarse0, coarse1 | input | Coarse code n (coarse1 is the MSB) sets each timing capacitor to 6.6 + n pF, so code 0 is the fastest. The part powers up with code 0. |
 | clk | output | Oscillator output, the phase of the toggle flip-flop, buffered by a kit cell |
 
 ## Results
@@ -115,7 +124,9 @@ Other targets:
 | --- | --- |
 | `make netlist` | netlists the seven leaves into `build/xschem/` |
 | `make sim BENCH=trim CORNER=tt` | runs one bench at one corner with `signoff sim` |
+| `make layout` | draws the comparator from `layout/hoiro_comparator.tcl` into `build/layout/` |
 | `make signoff` | runs the whole sign-off, `signoff run signoff/hoiro.toml` |
+| `make crossings` | runs the shortest bench of each block at the crossings of the ranges (`benches/crossings.toml`), outside the sign-off |
 | `make clean` | removes `build/` |
 
 `make sim` refuses an unknown bench or corner, and every target stops with a clear message
