@@ -24,11 +24,15 @@ xphase_b vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 trim6 clk_b hoiro
 cclk_a clk_a 0 20f
 cclk_b clk_b 0 20f
 
-* set the flip-flop state and a settled blanking delay in each copy
-* The blanking node is set as well, because with cmp high the operating point would
-* otherwise balance the blanking loop at mid-supply.
-.ic v(xphase_a.xlogic.xff.a_1283_21#)={vstart} v(xphase_a.xlogic.qrc)=0 v(xphase_a.ich1)=0.4
-.ic v(xphase_b.xlogic.xff.a_1283_21#)=0 v(xphase_b.xlogic.qrc)={vstart} v(xphase_b.ich2)=0.4
+* set the flip-flop state, master and slave alike, and a settled blanking delay in each copy
+* With cmp high the clock is high, so the slave follows the master, and a master left to the
+* operating point would flip the state without a clock edge. The blanking node is set too,
+* because with cmp high the operating point would otherwise balance the blanking loop at
+* mid-supply.
+.ic v(xphase_a.xlogic.xff.a_543_47#)={vstart} v(xphase_a.xlogic.xff.a_1283_21#)={vstart}
+.ic v(xphase_a.xlogic.qrc)=0 v(xphase_a.ich1)=0.4
+.ic v(xphase_b.xlogic.xff.a_543_47#)=0 v(xphase_b.xlogic.xff.a_1283_21#)=0
+.ic v(xphase_b.xlogic.qrc)={vstart} v(xphase_b.ich2)=0.4
 
 .control
 tran 1n 30u
