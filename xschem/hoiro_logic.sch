@@ -56,30 +56,30 @@ N 40 1320 20 1320 {lab=trim0}
 N 120 1320 140 1320 {lab=t0}
 N 40 1440 20 1440 {lab=trim0}
 N 120 1440 140 1440 {lab=tb0}
-N 200 1320 180 1320 {lab=trim1}
-N 280 1320 300 1320 {lab=t1}
-N 200 1440 180 1440 {lab=trim1}
-N 280 1440 300 1440 {lab=tb1}
-N 360 1320 340 1320 {lab=trim2}
-N 440 1320 460 1320 {lab=t2}
-N 360 1440 340 1440 {lab=trim2}
-N 440 1440 460 1440 {lab=tb2}
-N 520 1320 500 1320 {lab=trim3}
-N 600 1320 620 1320 {lab=t3}
-N 520 1440 500 1440 {lab=trim3}
-N 600 1440 620 1440 {lab=tb3}
-N 680 1320 660 1320 {lab=trim4}
-N 760 1320 780 1320 {lab=t4}
-N 680 1440 660 1440 {lab=trim4}
-N 760 1440 780 1440 {lab=tb4}
-N 840 1320 820 1320 {lab=trim5}
-N 920 1320 940 1320 {lab=t5}
-N 840 1440 820 1440 {lab=trim5}
-N 920 1440 940 1440 {lab=tb5}
-N 1000 1320 980 1320 {lab=trim6}
-N 1080 1320 1100 1320 {lab=t6}
-N 1000 1440 980 1440 {lab=trim6}
-N 1080 1440 1100 1440 {lab=tb6}
+N 280 1320 260 1320 {lab=trim1}
+N 360 1320 380 1320 {lab=t1}
+N 280 1440 260 1440 {lab=trim1}
+N 360 1440 380 1440 {lab=tb1}
+N 520 1320 500 1320 {lab=trim2}
+N 600 1320 620 1320 {lab=t2}
+N 520 1440 500 1440 {lab=trim2}
+N 600 1440 620 1440 {lab=tb2}
+N 760 1320 740 1320 {lab=trim3}
+N 840 1320 860 1320 {lab=t3}
+N 760 1440 740 1440 {lab=trim3}
+N 840 1440 860 1440 {lab=tb3}
+N 1000 1320 980 1320 {lab=trim4}
+N 1080 1320 1100 1320 {lab=t4}
+N 1000 1440 980 1440 {lab=trim4}
+N 1080 1440 1100 1440 {lab=tb4}
+N 1240 1320 1220 1320 {lab=trim5}
+N 1320 1320 1340 1320 {lab=t5}
+N 1240 1440 1220 1440 {lab=trim5}
+N 1320 1440 1340 1440 {lab=tb5}
+N 1480 1320 1460 1320 {lab=trim6}
+N 1560 1320 1580 1320 {lab=t6}
+N 1480 1440 1460 1440 {lab=trim6}
+N 1560 1440 1580 1440 {lab=tb6}
 C {iopin.sym} -360 -220 0 0 {name=p1 lab=vdd sim_pinnumber=1}
 C {iopin.sym} -360 -180 0 0 {name=p2 lab=vss sim_pinnumber=2}
 C {ipin.sym} -360 -140 0 0 {name=p3 lab=en sim_pinnumber=3}
@@ -174,50 +174,50 @@ C {lab_pin.sym} 140 1320 2 0 {name=l40 sig_type=std_logic lab=t0}
 C {sky130_stdcells/inv_1.sym} 80 1440 0 0 {name=xit0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 20 1440 0 0 {name=l41 sig_type=std_logic lab=trim0}
 C {lab_pin.sym} 140 1440 2 0 {name=l42 sig_type=std_logic lab=tb0}
-C {sky130_stdcells/buf_1.sym} 240 1320 0 0 {name=xbt1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 180 1320 0 0 {name=l43 sig_type=std_logic lab=trim1}
-C {lab_pin.sym} 300 1320 2 0 {name=l44 sig_type=std_logic lab=t1}
-C {sky130_stdcells/inv_1.sym} 240 1440 0 0 {name=xit1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 180 1440 0 0 {name=l45 sig_type=std_logic lab=trim1}
-C {lab_pin.sym} 300 1440 2 0 {name=l46 sig_type=std_logic lab=tb1}
-C {sky130_stdcells/buf_1.sym} 400 1320 0 0 {name=xbt2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 340 1320 0 0 {name=l47 sig_type=std_logic lab=trim2}
-C {lab_pin.sym} 460 1320 2 0 {name=l48 sig_type=std_logic lab=t2}
-C {sky130_stdcells/inv_1.sym} 400 1440 0 0 {name=xit2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 340 1440 0 0 {name=l49 sig_type=std_logic lab=trim2}
-C {lab_pin.sym} 460 1440 2 0 {name=l50 sig_type=std_logic lab=tb2}
-C {sky130_stdcells/buf_1.sym} 560 1320 0 0 {name=xbt3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 500 1320 0 0 {name=l51 sig_type=std_logic lab=trim3}
-C {lab_pin.sym} 620 1320 2 0 {name=l52 sig_type=std_logic lab=t3}
-C {sky130_stdcells/inv_1.sym} 560 1440 0 0 {name=xit3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 500 1440 0 0 {name=l53 sig_type=std_logic lab=trim3}
-C {lab_pin.sym} 620 1440 2 0 {name=l54 sig_type=std_logic lab=tb3}
-C {sky130_stdcells/buf_1.sym} 720 1320 0 0 {name=xbt4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 660 1320 0 0 {name=l55 sig_type=std_logic lab=trim4}
-C {lab_pin.sym} 780 1320 2 0 {name=l56 sig_type=std_logic lab=t4}
-C {sky130_stdcells/inv_1.sym} 720 1440 0 0 {name=xit4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 660 1440 0 0 {name=l57 sig_type=std_logic lab=trim4}
-C {lab_pin.sym} 780 1440 2 0 {name=l58 sig_type=std_logic lab=tb4}
-C {sky130_stdcells/buf_1.sym} 880 1320 0 0 {name=xbt5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 820 1320 0 0 {name=l59 sig_type=std_logic lab=trim5}
-C {lab_pin.sym} 940 1320 2 0 {name=l60 sig_type=std_logic lab=t5}
-C {sky130_stdcells/inv_1.sym} 880 1440 0 0 {name=xit5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 820 1440 0 0 {name=l61 sig_type=std_logic lab=trim5}
-C {lab_pin.sym} 940 1440 2 0 {name=l62 sig_type=std_logic lab=tb5}
-C {sky130_stdcells/buf_1.sym} 1040 1320 0 0 {name=xbt6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 980 1320 0 0 {name=l63 sig_type=std_logic lab=trim6}
-C {lab_pin.sym} 1100 1320 2 0 {name=l64 sig_type=std_logic lab=t6}
-C {sky130_stdcells/inv_1.sym} 1040 1440 0 0 {name=xit6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 980 1440 0 0 {name=l65 sig_type=std_logic lab=trim6}
-C {lab_pin.sym} 1100 1440 2 0 {name=l66 sig_type=std_logic lab=tb6}
+C {sky130_stdcells/buf_1.sym} 320 1320 0 0 {name=xbt1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 260 1320 0 0 {name=l43 sig_type=std_logic lab=trim1}
+C {lab_pin.sym} 380 1320 2 0 {name=l44 sig_type=std_logic lab=t1}
+C {sky130_stdcells/inv_1.sym} 320 1440 0 0 {name=xit1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 260 1440 0 0 {name=l45 sig_type=std_logic lab=trim1}
+C {lab_pin.sym} 380 1440 2 0 {name=l46 sig_type=std_logic lab=tb1}
+C {sky130_stdcells/buf_1.sym} 560 1320 0 0 {name=xbt2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 500 1320 0 0 {name=l47 sig_type=std_logic lab=trim2}
+C {lab_pin.sym} 620 1320 2 0 {name=l48 sig_type=std_logic lab=t2}
+C {sky130_stdcells/inv_1.sym} 560 1440 0 0 {name=xit2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 500 1440 0 0 {name=l49 sig_type=std_logic lab=trim2}
+C {lab_pin.sym} 620 1440 2 0 {name=l50 sig_type=std_logic lab=tb2}
+C {sky130_stdcells/buf_1.sym} 800 1320 0 0 {name=xbt3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 740 1320 0 0 {name=l51 sig_type=std_logic lab=trim3}
+C {lab_pin.sym} 860 1320 2 0 {name=l52 sig_type=std_logic lab=t3}
+C {sky130_stdcells/inv_1.sym} 800 1440 0 0 {name=xit3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 740 1440 0 0 {name=l53 sig_type=std_logic lab=trim3}
+C {lab_pin.sym} 860 1440 2 0 {name=l54 sig_type=std_logic lab=tb3}
+C {sky130_stdcells/buf_1.sym} 1040 1320 0 0 {name=xbt4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 980 1320 0 0 {name=l55 sig_type=std_logic lab=trim4}
+C {lab_pin.sym} 1100 1320 2 0 {name=l56 sig_type=std_logic lab=t4}
+C {sky130_stdcells/inv_1.sym} 1040 1440 0 0 {name=xit4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 980 1440 0 0 {name=l57 sig_type=std_logic lab=trim4}
+C {lab_pin.sym} 1100 1440 2 0 {name=l58 sig_type=std_logic lab=tb4}
+C {sky130_stdcells/buf_1.sym} 1280 1320 0 0 {name=xbt5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1220 1320 0 0 {name=l59 sig_type=std_logic lab=trim5}
+C {lab_pin.sym} 1340 1320 2 0 {name=l60 sig_type=std_logic lab=t5}
+C {sky130_stdcells/inv_1.sym} 1280 1440 0 0 {name=xit5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1220 1440 0 0 {name=l61 sig_type=std_logic lab=trim5}
+C {lab_pin.sym} 1340 1440 2 0 {name=l62 sig_type=std_logic lab=tb5}
+C {sky130_stdcells/buf_1.sym} 1520 1320 0 0 {name=xbt6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1460 1320 0 0 {name=l63 sig_type=std_logic lab=trim6}
+C {lab_pin.sym} 1580 1320 2 0 {name=l64 sig_type=std_logic lab=t6}
+C {sky130_stdcells/inv_1.sym} 1520 1440 0 0 {name=xit6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1460 1440 0 0 {name=l65 sig_type=std_logic lab=trim6}
+C {lab_pin.sym} 1580 1440 2 0 {name=l66 sig_type=std_logic lab=tb6}
 T {clock gating and toggle flip-flop} -40 -120 0 0 0.3 0.3 {}
 T {clkint = cmp AND ready} 120 50 0 0 0.2 0.2 {}
 T {toggles on each clkint edge, cleared while en is low} 440 50 0 0 0.2 0.2 {}
 T {blanking window started by the phase change} -40 180 0 0 0.3 0.3 {}
 T {u = q XOR clkint} 120 350 0 0 0.2 0.2 {}
-T {RC about 145 ns} 380 300 0 0 0.2 0.2 {}
-T {res_high_po 0.35/190 um, MIM 20x20 um} 380 320 0 0 0.2 0.2 {}
-T {qw follows u about 100 ns later} 440 440 0 0 0.2 0.2 {}
+T {RC about 145 ns at tt} 380 500 0 0 0.2 0.2 {}
+T {res_high_po 0.35/190 um, MIM 20x20 um} 380 520 0 0 0.2 0.2 {}
+T {qw follows u 60 to 160 ns later} 440 440 0 0 0.2 0.2 {}
 T {ready low while q and qw differ} 640 380 0 0 0.2 0.2 {}
 T {phases and capacitor resets, break before make} -40 560 0 0 0.3 0.3 {}
 T {switches close one delay gate after the phase change} 60 740 0 0 0.2 0.2 {}
