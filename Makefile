@@ -56,6 +56,8 @@ crossings: netlist
 	  signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench-$$corner > build/crossings/$$bench-$$corner.log 2>&1 & \
 	done; wait; done
 	@grep -h "^row " build/crossings/*.log | sort
+	@missing=$$(grep -L "^row " build/crossings/*.log); \
+	  if [ -n "$$missing" ]; then echo "error: no figures in $$missing" >&2; exit 1; fi
 
 clean:
 	rm -rf build
