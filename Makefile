@@ -3,23 +3,49 @@
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CONFIG := signoff/hoiro.toml
 LEAVES := hoiro_divider hoiro_v2i hoiro_trimres hoiro_mirror hoiro_caps hoiro_comparator hoiro_logic
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+DRAWN := hoiro_comparator
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 BENCHES := $(shell awk '/^\[\[/ {bench = ($$0 == "[[bench]]")} bench && /^name = / {gsub(/"/, "", $$3); print $$3}' $(CONFIG))
 CORNERS := tt ss_cold ff_hot
 BENCH ?= trim
 CORNER ?= tt
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all netlist sim main test signoff crossings clean kit
+.PHONY: all netlist layout layout-png sim main test signoff crossings clean kit kit-layout
 
 all: netlist
 
 kit:
 	@test -f $(XSCHEMRC) || { echo "error: no $(PDK) kit under $(PDK_ROOT) (missing $(XSCHEMRC))" >&2; exit 2; }
 
-netlist: kit $(NETLISTS)
+# The drawn blocks are built with the netlists, since every bench simulates their extraction.
+netlist: kit $(NETLISTS) layout
+
+kit-layout:
+	@test -f $(MAGICRC) || { echo "error: no $(PDK) kit for Magic under $(PDK_ROOT) (missing $(MAGICRC))" >&2; exit 2; }
+	@command -v magic >/dev/null || { echo "error: Magic is not installed" >&2; exit 2; }
+
+layout: kit-layout $(LAYOUTS)
+
+# Draw one block into a temporary file, then move it, so a failed run leaves nothing behind.
+build/layout/%.gds: layout/%.tcl | kit-layout
+	@mkdir -p build/layout
+	@rm -f build/layout/$*.tmp.gds
+	@echo "drawing $*"
+	@magic -dnull -noconsole -rcfile $(MAGICRC) $< build/layout/$*.tmp.gds < /dev/null > build/layout/$*.log 2>&1; \
+	  grep -q '^WROTE ' build/layout/$*.log && test -s build/layout/$*.tmp.gds \
+	  || { tail -20 build/layout/$*.log; echo "error: Magic drew no layout of $*; see build/layout/$*.log" >&2; rm -f build/layout/$*.tmp.gds; exit 1; }
+	@mv build/layout/$*.tmp.gds $@
+
+layout-png: doc/hoiro_comparator_layout.png
+
+doc/hoiro_comparator_layout.png: build/layout/hoiro_comparator.gds layout/render.py
+	$(KLAYOUT_PYTHON) layout/render.py $< $@ hoiro_comparator
 
 # Netlist one leaf into a temporary folder, then move it, so a failed run leaves nothing behind.
 build/xschem/%.spice: xschem/%.sch | kit
