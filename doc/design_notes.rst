@@ -453,3 +453,70 @@ Split resistor corners
 ----------------------
 
 (first figures) split bench at ss_cold, poly high and diffusion low: drift 1.85%, supply 0.29%.
+
+Blanking loop without an operating point
+----------------------------------------
+
+With the blanking RC fed by q XOR clkint, the drift bench at tt and drift_ends at ff_hot
+stopped at -40 C: the transient operating point failed after gmin and source stepping.
+While en is low and cmp is high, clkint = ready and the loop from clkint through the RC,
+the buffer and the XNOR back to ready inverts itself, so it has no stable DC solution. The
+clock gate is now a three-input AND with en, so the loop is open while the part is disabled.
+The drift bench at tt then gave 1.47% (drift, schematic).
+
+Start-up escape counted as a double toggle
+------------------------------------------
+
+supply_ends at ss_cold gave no figure at 1.8 V and code 127. The comparator was still dead
+when en rose, cmp stayed high, and the blanking escape toggled the flip-flop every 25 to
+35 ns for about 0.3 us before the first ramp. The escape window is that short because the
+RC, fed by q XOR clkint, reverses when ready falls and swings only between the buffer's
+thresholds. The alternation check counts such a half period as a double toggle, so the row
+stands in the pending list. Code 0 gave 0.05% (supply_ends, ss_cold, schematic).
+
+Crossings
+---------
+
+The loop, comparator_delay and startup benches were run once at four crossings of the
+ranges (``make crossings`` with those three benches, schematic comparator, 2026-12-23):
+slow and cold at 1.98 V (ss_cold_hv), fast and hot at 1.62 V (ff_hot_lv), slow devices with
+low passives (ss_rc_low, 1.62 V, -40 C) and fast devices with high passives (ff_rc_high,
+1.98 V, 125 C). Every row held. The trim and powerup benches were not run at the crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - phase margin, deg
+     - gain margin, dB
+     - comparator delay shift, ns
+     - first period, us
+   * - ss_cold_hv
+     - 60.4
+     - 21.4
+     - 1.25
+     - 3.44
+   * - ff_hot_lv
+     - 62.4
+     - 23.8
+     - 1.12
+     - 2.00
+   * - ss_rc_low
+     - 62.8
+     - 22.1
+     - 0.81
+     - 2.40
+   * - ff_rc_high
+     - 63.1
+     - 23.8
+     - 1.04
+     - 3.08
+
+Extracted comparator alone
+--------------------------
+
+The comparator was drawn in Magic from the kit's generators (layout/hoiro_comparator.tcl)
+and passes DRC and LVS (signoff run of signoff/hoiro_comparator.toml, 6300 um2). Its own
+bench, the comparator alone on ramps with a bench mirror for pbias and pcas, gave a delay
+shift of 2.11 to 2.95 ns over the corners on the extracted netlist, 2.95 ns at ss_cold
+against 2.5 ns. The row is pending and no attempt has been made on it yet.
