@@ -63,44 +63,46 @@ nearest 1 MHz) and then runs the 7-bit search.
 
 ## Results
 
-The table holds the worst figure of each row at each corner, from one whole run of
-`signoff run signoff/hoiro.toml` in CI on commit 120f009 (2026-12-23), on the schematic
-netlists with estimated wire loads. No layout is extracted yet. The bench of each row is the
-first part of its figure in `signoff/hoiro.limits.toml` and `signoff/hoiro.toml`. An empty
-cell is a row that runs at the typical corner only. The jitter figure is an estimate from
-.noise runs, because ngspice has no periodic noise analysis.
+The table holds figures of the second revision from single `signoff sim` runs on
+2026-12-23, one bench at one corner, on commits 05590d5 to 17a237b of this history. A figure
+marked (x) ran with the extracted comparator, every other figure ran on the schematic
+netlists with estimated wire loads. The inter-block wiring at the top level is not drawn,
+so its loads in `spice/hoiro.spice` stay estimates. An empty cell was not run at that corner
+in these runs. The whole `signoff run` of this commit is the one that CI makes.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
-| trim_code0 | at most 0.95 MHz | 0.6968 | 0.5239 | 0.946 |
-| trim_code127 | at least 1.05 MHz | 1.402 | 1.055 | 1.888 |
-| trim_step | at most 0.6 % | 0.5715 | 0.5769 | 0.575 |
-| temperature_drift | at most 2 % | 1.38 | 1.549 | 1.407 |
-| temperature_drift_stretch (stretch) | at most 1 % | 1.38 | 1.549 | 1.407 |
-| supply_sensitivity | at most 0.5 % | 0.2202 | 0.292 | 0.1913 |
-| comparator_mismatch | at most 0.1 % | 0.00889 |  |  |
-| period_jitter | at most 1 ns rms | 1.105 | 1.375 | 0.8817 |
-| period_jitter_stretch (stretch) | at most 0.3 ns rms | 1.105 | 1.375 | 0.8817 |
-| startup | at most 5 us | 3.044 | 4.695 | 2.015 |
-| supply_current | at most 80 uA | 35.12 |  |  |
-| trimmed_accuracy | at most 0.5 % | 0.139 | 0.2783 | 0.0492 |
-| full_range_accuracy | at most 2.5 % | 1.527 |  |  |
-| loop_phase_margin | at least 45 deg | 58.84 | 62.96 | 55.66 |
-| loop_gain_margin | at least 10 dB | 24.96 | 25.73 | 24.85 |
-| supply_sensitivity_code_ends | at most 0.5 % | 0.3779 | 0.4521 | 0.3689 |
-| temperature_drift_code_ends | at most 2 % | 1.593 | 1.731 | 1.856 |
-| comparator_delay_shift | at most 2.5 ns | 2.596 | 4.283 | 1.741 |
-| comparator_tail_margin | at least 0.15 V | 0.5336 | 0.2626 | 0.8486 |
-| powerup_start | at most 5 us | 1.568 | 2.066 | 1.393 |
+| trim_code0 (coarse code picked) | at most 0.95 MHz | 0.7285 (1) | 0.628 (0) | 0.7938 (3) |
+| trim_code127 | at least 1.05 MHz | 1.451 | 1.2515 | 1.611 |
+| trim_step | at most 0.6 % | 0.5711 | 0.5767 | 0.5737 |
+| temperature_drift | at most 2 % | 1.465 | | |
+| supply_sensitivity | at most 0.5 % | | 0.2157 | 0.2025 |
+| period_jitter (estimate) | at most 1 ns rms | 0.603 | 0.747 | 0.517 |
+| startup (coarse code 0, code 0) | at most 5 us | 2.774 | 4.033 (x) | |
+| supply_current | at most 80 uA | 52.1 | | |
+| loop_phase_margin | at least 45 deg | | | 57.3 |
+| loop_gain_margin | at least 10 dB | | | 22.5 |
+| comparator_delay_shift | at most 2.5 ns | | 1.254 | |
+| temperature_drift_code_ends | at most 2 % | | | 1.640 |
+| powerup_start | at most 5 us | 0.964 | 2.161 | |
+| split_trim_code0 | at most 0.95 MHz | 0.7925 | | |
+| split_trim_code127 | at least 1.05 MHz | 1.2526 | | |
+| split_temperature_drift | at most 2 % | 1.880 | | |
+| split_supply_sensitivity | at most 0.5 % | 0.262 | | |
+| comparator_alone_delay_shift (x) | at most 2.5 ns | 2.11 to 2.95 over the corners, 2.95 at ss_cold | | |
 
-The verdict of that run is `SIGNOFF OPEN`: period_jitter (ss_cold and tt) and
-comparator_delay_shift (tt and ss_cold) miss their limits, the model, calibration engine and
-flow rows have no bench yet, and one planted fault is not caught. Each stands in
-`signoff/pending` with its reason. The mismatch row ran 30 samples at tt.
+The extracted comparator lowers f at code 64 at tt by about 1.3% (1.0304 to 1.0167 MHz at
+coarse code 1, trim bench). Rows with less than 20% in hand are period_jitter at ss_cold
+(25%), startup at ss_cold (19%), trim_step (4%), split_temperature_drift at tt (6%) and
+temperature_drift_code_ends at ff_hot (18%). The comparator drawn alone misses its own
+delay-shift row at ss_cold, and supply_sensitivity_code_ends at ss_cold has no figure,
+because the start-up escape toggles faster than the alternation check allows. Both stand in
+`signoff/pending`, with the parts of the specification that are not built yet.
 
-Times measured in that run: the whole `signoff run`, faults included, took 1010 s of wall
-time on 8 cores. One whole-oscillator transient of 8 us (enable, start-up and about five
-periods at tt, current bench) took 26 s of one core while eight runs shared the machine.
+The comparator core measures 6300 um2 (signoff run of `signoff/hoiro_comparator.toml`, DRC
+and LVS clean).
+
+![Comparator layout](doc/hoiro_comparator_layout.png)
 
 ## Running it
 
