@@ -11,38 +11,43 @@
 set top hoiro_comparator
 set ports {pbias pcas vc1 vc2 vth sa sb pol polb vdd vss out}
 
+# Nets that get a free track on each side, against coupling
+set quiet {d1 d2}
+
 # Rows from the top down: {side {device ...}}
 #   {mos NAME nfet|pfet W L NF {net of each strip} {net of each gate} ring}, W of one finger
 #   {res NAME L NX {end end} ring}, the kit's bent res_high_po_0p35
+# A third item moves the row right by that many um.
 set rows {
-    {above {
-        {mos Mi1p pfet 1 0.15 1 {o3 vdd} {o2} vdd}
-        {mos Mi2p pfet 1 0.15 1 {o3b vdd} {o3} vdd}
-        {mos Mgap pfet 1 0.15 1 {o3b x} {pol} vdd}
-        {mos Mgbp pfet 1 0.15 1 {o3 x} {polb} vdd}
-        {mos Mi3p pfet 1 0.15 1 {vdd out} {x} vdd}}}
     {above {
         {mos Mtl pfet 8 1 16 {vdd cs vdd cs vdd cs vdd cs vdd cs vdd cs vdd cs vdd cs vdd}
             {pbias pbias pbias pbias pbias pbias pbias pbias pbias pbias pbias pbias pbias pbias pbias pbias} vdd}
-        {mos Mpl pfet 8 1 8 {vdd o2a vdd o2a vdd o2a vdd o2a vdd} {pbias pbias pbias pbias pbias pbias pbias pbias} vdd}
-        {mos Mplc pfet 2 0.5 2 {o2a o2 o2a} {pcas pcas} vdd}}}
-    {below {{mos Mp12 pfet 6 0.75 6 {cs cs d1 cs d2 cs cs} {cs a a b b cs} cs}}}
-    {below {{mos Mp21 pfet 6 0.75 6 {cs cs d2 cs d1 cs cs} {cs b b a a cs} cs}}}
-    {below {{mos Mn12 nfet 2 8 2 {d1 vss d2} {d1 d1} vss}}}
-    {below {{mos Mn21 nfet 2 8 2 {d2 vss d1} {d1 d1} vss}}}
-    {above {{res Rrl 15 40 {d1 d2} vss}}}
-    {below {
+        {mos Mpl pfet 8 1 8 {vdd o2a vdd o2a vdd o2a vdd o2a vdd} {pbias pbias pbias pbias pbias pbias pbias pbias} vdd}}}
+    {above {
+        {mos Mp pfet 6 0.75 10 {cs cs d2 cs d1 cs d1 cs d2 cs cs} {cs b b a a a a b b cs} cs}
+        {mos Mplc pfet 2 0.5 2 {o2a o2 o2a} {pcas pcas} vdd}
         {mos Ma1 nfet 1 0.15 1 {vc1 a} {sa} vss}
         {mos Mb1 nfet 1 0.15 1 {a vth} {sb} vss}
         {mos Ma2 nfet 1 0.15 1 {vth b} {sa} vss}
         {mos Mb2 nfet 1 0.15 1 {b vc2} {sb} vss}
-        {mos Mn3 nfet 1 1 1 {o2 vss} {d2} vss}}}
+        } 14.33}
     {below {
+        {mos Mna nfet 2 8 2 {d1 vss d2} {d1 d1} vss}
+        {mos Mn3 nfet 1 1 1 {o2 vss} {d2} vss}
+        {mos Mnb nfet 2 8 2 {d2 vss d1} {d1 d1} vss}
         {mos Mi1n nfet 0.5 0.15 1 {o3 vss} {o2} vss}
-        {mos Mi2n nfet 0.5 0.15 1 {o3b vss} {o3} vss}
+        {mos Mi1p pfet 1 0.15 1 {o3 vdd} {o2} vdd}
+}}
+    {above {{res Rrl 30 20 {d1 d2} vss}} 3.65}
+    {below {
+        {mos Mi2p pfet 1 0.15 1 {vdd o3b} {o3} vdd}
+        {mos Mi2n nfet 0.5 0.15 1 {vss o3b} {o3} vss}
         {mos Mgan nfet 0.5 0.15 1 {o3b x} {polb} vss}
-        {mos Mgbn nfet 0.5 0.15 1 {o3 x} {pol} vss}
-        {mos Mi3n nfet 0.5 0.15 1 {vss out} {x} vss}}}
+        {mos Mgap pfet 1 0.15 1 {o3b x} {pol} vdd}
+        {mos Mgbp pfet 1 0.15 1 {x o3} {polb} vdd}
+        {mos Mgbn nfet 0.5 0.15 1 {x o3} {pol} vss}
+        {mos Mi3n nfet 0.5 0.15 1 {vss out} {x} vss}
+        {mos Mi3p pfet 1 0.15 1 {vdd out} {x} vdd}}}
 }
 
 set out [lindex $argv end]
@@ -128,14 +133,16 @@ load $top
 set gap_same 0.8
 set gap_well 1.6
 set band_min 1.4
-set track_pitch 0.5
+set track_pitch 0.8
 set x0 0.0
 
 # Generate the devices row by row
 set row_shapes {}
 set count 0
 foreach row $rows {
-    lassign $row side entries
+    lassign $row side entries offset
+    if {$offset eq ""} { set offset 0.0 }
+    set row_offset([llength $row_shapes]) $offset
     set shapes {}
     foreach entry $entries {
         if {[lindex $entry 0] eq "mos"} {
@@ -187,11 +194,17 @@ for {set b 0} {$b <= $nrows} {incr b} {
 set y 0.0
 for {set r 0} {$r <= $nrows} {incr r} {
     set k 0
+    set spare 0
     foreach net $band_nets($r) {
-        set track($r,$net) [expr {$y - 0.55 - $k*$track_pitch}]
+        # Keep a free track on each side of a quiet net
+        if {[lsearch $quiet $net] >= 0 && $k > 0 && !$spare} { incr k }
+        set track($r,$net) [expr {$y - 0.7 - $k*$track_pitch}]
         incr k
+        set spare [expr {[lsearch $quiet $net] >= 0}]
+        if {$spare} { incr k }
     }
-    set y [expr {$y - max($band_min, $k*$track_pitch + 0.6)}]
+    if {$spare} { incr k -1 }
+    set y [expr {$y - max($band_min, ($k - 1)*$track_pitch + 1.4)}]
     if {$r == $nrows} break
     set hy 0
     foreach shape [lindex $row_shapes $r 1] { set hy [expr {max($hy, [dict get $shape hy])}] }
@@ -205,7 +218,7 @@ set verticals {}
 set right $x0
 for {set r 0} {$r < $nrows} {incr r} {
     lassign [lindex $row_shapes $r] flip shapes
-    set x $x0
+    set x [expr {$x0 + $row_offset($r)}]
     set last_well "none"
     set placed {}
     foreach shape $shapes {
@@ -299,66 +312,99 @@ foreach a $verticals {
     }
 }
 
-# Give each net a trunk in the channel; nets whose spans lie apart share a column
+# Give each net that has tracks in several bands a met3 trunk where its tracks grow least
 set spans {}
+set ranges {}
 foreach key [array names track_x] {
     lassign [split $key ,] band net
     set ty $track($key)
+    set xmin [tcl::mathfunc::min {*}$track_x($key)]
+    set xmax [tcl::mathfunc::max {*}$track_x($key)]
+    dict lappend ranges $net [list $xmin $xmax]
     if {[dict exists $spans $net]} {
-        lassign [dict get $spans $net] lo hi
-        dict set spans $net [list [expr {min($lo,$ty)}] [expr {max($hi,$ty)}]]
+        lassign [dict get $spans $net] lo hi xl
+        dict set spans $net [list [expr {min($lo,$ty)}] [expr {max($hi,$ty)}] [expr {min($xl,$xmin)}]]
     } else {
-        dict set spans $net [list $ty $ty]
+        dict set spans $net [list $ty $ty $xmin]
     }
 }
-set columns {}
+dict for {net list} $ranges {
+    set best ""
+    foreach range $list {
+        foreach candidate $range {
+            set grow 0.0
+            foreach other $list {
+                lassign $other a b
+                set grow [expr {$grow + max(0.0, $a - $candidate) + max(0.0, $candidate - $b)}]
+            }
+            if {$best eq "" || $grow < $least - 1e-6} { set best $candidate; set least $grow }
+        }
+    }
+    dict set spans $net [lreplace [dict get $spans $net] 2 2 $best]
+}
+set trunks {}
 set trunk {}
 foreach net [lsort [dict keys $spans]] {
-    lassign [dict get $spans $net] lo hi
-    set column 0
-    while {$column < [llength $columns]} {
-        set free 1
-        foreach {other olo ohi} [lindex $columns $column] {
-            if {$lo < $ohi + 1.0 && $olo < $hi + 1.0} { set free 0 }
-        }
-        if {$free} break
-        incr column
+    lassign [dict get $spans $net] lo hi tx
+    if {$hi - $lo < 0.01} {
+        dict set spans $net [list $lo $hi [lindex [dict get $ranges $net] 0 0]]
+        continue
     }
-    if {$column == [llength $columns]} { lappend columns {} }
-    lset columns $column [concat [lindex $columns $column] [list $net $lo $hi]]
-    dict set trunk $net [expr {$x0 - 1.2 - $column*0.8}]
+    # Step right past any trunk that shares part of this one's height
+    set moved 1
+    while {$moved} {
+        set moved 0
+        foreach {other ox olo ohi} $trunks {
+            if {abs($ox - $tx) < 0.85 && $lo < $ohi + 1.0 && $olo < $hi + 1.0} {
+                set tx [expr {$ox + 0.9}]
+                set moved 1
+            }
+        }
+    }
+    lappend trunks $net $tx $lo $hi
+    dict set trunk $net $tx
 }
 
-# Draw the tracks and the trunks
+# Draw the tracks, from the trunk to the last pin
+set left $x0
 foreach key [array names track_x] {
     lassign [split $key ,] band net
     set ty $track($key)
-    set tx [dict get $trunk $net]
-    set xmax [tcl::mathfunc::max {*}$track_x($key)]
-    paint_box met2 [expr {$tx-0.185}] [expr {$ty-0.13}] [expr {$xmax+0.16}] [expr {$ty+0.13}]
-    via2_at $tx $ty
+    set xs $track_x($key)
+    if {[dict exists $trunk $net]} {
+        set tx [dict get $trunk $net]
+        lappend xs $tx
+        via2_at $tx $ty
+    }
+    set xmin [tcl::mathfunc::min {*}$xs]
+    set xmax [tcl::mathfunc::max {*}$xs]
+    paint_box met2 [expr {$xmin-0.185}] [expr {$ty-0.13}] [expr {$xmax+0.185}] [expr {$ty+0.13}]
+    set left [expr {min($left, $xmin-0.185)}]
 }
-dict for {net span} $spans {
-    lassign $span lo hi
-    set tx [dict get $trunk $net]
-    # Keep a trunk of one track above the least area of met3
+foreach {net tx lo hi} $trunks {
+    # Keep a short trunk above the least area of met3
     if {$hi - $lo < 0.4} { set lo [expr {$lo - 0.2}]; set hi [expr {$hi + 0.2}] }
     paint_box met3 [expr {$tx-0.17}] [expr {$lo-0.185}] [expr {$tx+0.17}] [expr {$hi+0.185}]
+    set right [expr {max($right, $tx+0.185)}]
 }
 
-# Label the ports on their trunks
+# Label the ports, on the trunk or else on the one track
 foreach net $ports {
     if {![dict exists $spans $net]} { error "the port $net has no wire" }
-    lassign [dict get $spans $net] lo hi
-    set tx [dict get $trunk $net]
-    set ly [expr {($lo + $hi)/2.0}]
-    paint_box met3 [expr {$tx-0.17}] [expr {$ly-0.17}] [expr {$tx+0.17}] [expr {$ly+0.17}]
-    label $net c met3
+    lassign [dict get $spans $net] lo hi xl
+    if {[dict exists $trunk $net]} {
+        set tx [dict get $trunk $net]
+        set ly [expr {($lo + $hi)/2.0}]
+        paint_box met3 [expr {$tx-0.17}] [expr {$ly-0.17}] [expr {$tx+0.17}] [expr {$ly+0.17}]
+        label $net c met3
+    } else {
+        paint_box met2 [expr {$xl-0.13}] [expr {$lo-0.13}] [expr {$xl+0.13}] [expr {$lo+0.13}]
+        label $net c met2
+    }
     port make
 }
 
-set left [expr {$x0 - 1.2 - ([llength $columns] - 1)*0.8 - 0.185}]
-puts "PLACED $count devices in $nrows rows, [llength $columns] trunk columns"
+puts "PLACED $count devices in $nrows rows, [expr {[llength $trunks]/4}] trunks"
 puts "SIZE [format %.2f [expr {$right - $left}]] x [format %.2f [expr {-$bottom}]] um"
 gds write $out
 puts "WROTE $out"
