@@ -1,12 +1,4 @@
 # HOIRO comparator core layout
-#
-# Run by make: magic -dnull -noconsole -rcfile sky130A.magicrc layout/hoiro_comparator.tcl OUT.gds
-#
-# Every device is the kit's generated cell, with its guard ring. Devices sit in rows, and
-# each row's pins run straight up or down in met1 to horizontal met2 tracks in the band
-# beside the row, one track for each net. Tracks end on met3 trunks in a channel on the left,
-# where the ports are labelled. A row with gates "below" has its gate pads below the
-# diffusion and its source and drain strips going up; "above" mirrors the row.
 
 set top hoiro_comparator
 set ports {pbias pcas vc1 vc2 vth sa sb pol polb vdd vss out}
@@ -14,10 +6,15 @@ set ports {pbias pcas vc1 vc2 vth sa sb pol polb vdd vss out}
 # Nets that get a free track on each side, against coupling
 set quiet {d1 d2}
 
-# Rows from the top down: {side {device ...}}
+# Rows from the top down: {side {device ...} shift}
 #   {mos NAME nfet|pfet W L NF {net of each strip} {net of each gate} ring}, W of one finger
 #   {res NAME L NX {end end} ring}, the kit's bent res_high_po_0p35
-# A third item moves the row right by that many um.
+# Each pin runs straight up or down in met1 to a met2 track of its net in the band beside the
+# row. In a row with gates "below", gate pads lie below the diffusion and source and drain
+# strips run up; "above" mirrors the row. The shift moves a row right, in um, so that the
+# pair, the loads, Mn3 and the resistor's d2 end line up and d2 stays short.
+# Input pair: ABBA in one row with a dummy finger at each end, in its own n-well tied to cs.
+# Loads: A B | Mn3 | B A, so their common centroid lies on Mn3.
 set rows {
     {above {
         {mos Mtl pfet 8 1 16 {vdd cs vdd cs vdd cs vdd cs vdd cs vdd cs vdd cs vdd cs vdd}
