@@ -516,7 +516,7 @@ Extracted comparator alone
 --------------------------
 
 The comparator was drawn in Magic from the kit's generators (layout/hoiro_comparator.tcl)
-and passes DRC and LVS (signoff run of signoff/hoiro_comparator.toml, 6300 um2). Its own
+and passes DRC and LVS (signoff run of signoff/hoiro_comparator.toml, 4341 um2). Its own
 bench, the comparator alone on ramps with a bench mirror for pbias and pcas, gave a delay
-shift of 2.11 to 2.95 ns over the corners on the extracted netlist, 2.95 ns at ss_cold
+shift of 2.08 to 2.88 ns over the corners on the extracted netlist, 2.88 ns at ss_cold
 against 2.5 ns. The row is pending and no attempt has been made on it yet.

@@ -65,7 +65,7 @@ nearest 1 MHz) and then runs the 7-bit search.
 
 The table holds figures of the second revision from single `signoff sim` runs on
 2026-12-23, one bench at one corner, on commits 05590d5 to 17a237b of this history. A figure
-marked (x) ran with the extracted comparator, every other figure ran on the schematic
+marked (x) ran with the extracted comparator (its first drawing, 17a237b), every other figure ran on the schematic
 netlists with estimated wire loads. The inter-block wiring at the top level is not drawn,
 so its loads in `spice/hoiro.spice` stay estimates. An empty cell was not run at that corner
 in these runs. The whole `signoff run` of this commit is the one that CI makes.
@@ -89,7 +89,7 @@ in these runs. The whole `signoff run` of this commit is the one that CI makes.
 | split_trim_code127 | at least 1.05 MHz | 1.2526 | | |
 | split_temperature_drift | at most 2 % | 1.880 | | |
 | split_supply_sensitivity | at most 0.5 % | 0.262 | | |
-| comparator_alone_delay_shift (x) | at most 2.5 ns | 2.11 to 2.95 over the corners, 2.95 at ss_cold | | |
+| comparator_alone_delay_shift (x) | at most 2.5 ns | 2.08 to 2.88 over the corners, 2.88 at ss_cold | | |
 
 The extracted comparator lowers f at code 64 at tt by about 1.3% (1.0304 to 1.0167 MHz at
 coarse code 1, trim bench). Rows with less than 20% in hand are period_jitter at ss_cold
@@ -99,8 +99,8 @@ delay-shift row at ss_cold, and supply_sensitivity_code_ends at ss_cold has no f
 because the start-up escape toggles faster than the alternation check allows. Both stand in
 `signoff/pending`, with the parts of the specification that are not built yet.
 
-The comparator core measures 6300 um2 (signoff run of `signoff/hoiro_comparator.toml`, DRC
-and LVS clean).
+The comparator core measures 4341 um2 (signoff run of `signoff/hoiro_comparator.toml`, DRC
+and LVS clean, planted layout fault caught by LVS).
 
 ![Comparator layout](doc/hoiro_comparator_layout.png)
 
