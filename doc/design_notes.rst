@@ -471,8 +471,11 @@ supply_ends at ss_cold gave no figure at 1.8 V and code 127. The comparator was 
 when en rose, cmp stayed high, and the blanking escape toggled the flip-flop every 25 to
 35 ns for about 0.3 us before the first ramp. The escape window is that short because the
 RC, fed by q XOR clkint, reverses when ready falls and swings only between the buffer's
-thresholds. The alternation check counts such a half period as a double toggle, so the row
-stands in the pending list. Code 0 gave 0.05% (supply_ends, ss_cold, schematic).
+thresholds. The alternation check counts such a half period as a double toggle. Code 0 gave
+0.05% (supply_ends, ss_cold, schematic). In the CI run of 17a237b, with the blanking gate
+held by en and the extracted comparator, the same bench gave 0.48% at ss_cold, and the row
+failed instead at ff_hot (1.12% at code 127), so it stands in the pending list for the
+comparator's delay.
 
 Crossings
 ---------
