@@ -92,12 +92,15 @@ in these runs. The whole `signoff run` of this commit is the one that CI makes.
 | comparator_alone_delay_shift (x) | at most 2.5 ns | 2.08 to 2.88 over the corners, 2.88 at ss_cold | | |
 
 The extracted comparator lowers f at code 64 at tt by about 1.3% (1.0304 to 1.0167 MHz at
-coarse code 1, trim bench). Rows with less than 20% in hand are period_jitter at ss_cold
-(25%), startup at ss_cold (19%), trim_step (4%), split_temperature_drift at tt (6%) and
-temperature_drift_code_ends at ff_hot (18%). The comparator drawn alone misses its own
-delay-shift row at ss_cold, and supply_sensitivity_code_ends at ss_cold has no figure,
-because the start-up escape toggles faster than the alternation check allows. Both stand in
-`signoff/pending`, with the parts of the specification that are not built yet.
+coarse code 1, trim bench). The CI run of 17a237b (`.ci/run` on a clean clone, extracted
+comparator of its first drawing) met every trim, trimmed, split, start-up, power-up and
+reference-mismatch row, caught both planted circuit faults, and failed three rows that now
+stand in `signoff/pending`: comparator_delay_shift (3.08 ns at ss_cold),
+temperature_drift_code_ends (2.99% at ff_hot, code 127) and supply_sensitivity_code_ends
+(1.12% at ff_hot, code 127). All three come from the wiring capacitance on the comparator's
+clamped preamplifier node. Rows with less than 20% in hand in the single runs are
+period_jitter at ss_cold (25%), startup at ss_cold (19%), trim_step (4%) and
+split_temperature_drift (6 to 9%).
 
 The comparator core measures 4341 um2 (signoff run of `signoff/hoiro_comparator.toml`, DRC
 and LVS clean, planted layout fault caught by LVS).
