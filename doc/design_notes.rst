@@ -474,8 +474,8 @@ RC, fed by q XOR clkint, reverses when ready falls and swings only between the b
 thresholds. The alternation check counts such a half period as a double toggle. Code 0 gave
 0.05% (supply_ends, ss_cold, schematic). In the CI run of 17a237b, with the blanking gate
 held by en and the extracted comparator, the same bench gave 0.48% at ss_cold, and the row
-failed instead at ff_hot (1.12% at code 127), so it stands in the pending list for the
-comparator's delay.
+failed instead at ff_hot (1.12% at code 127). That failure came from the gain stage's trip point
+(see Gain-stage trip point).
 
 Crossings
 ---------
@@ -515,11 +515,90 @@ low passives (ss_rc_low, 1.62 V, -40 C) and fast devices with high passives (ff_
      - 1.04
      - 3.08
 
-Extracted comparator alone
---------------------------
+Extracted comparator
+--------------------
 
 The comparator was drawn in Magic from the kit's generators (layout/hoiro_comparator.tcl)
-and passes DRC and LVS (signoff run of signoff/hoiro_comparator.toml, 4341 um2). Its own
-bench, the comparator alone on ramps with a bench mirror for pbias and pcas, gave a delay
-shift of 2.08 to 2.88 ns over the corners on the extracted netlist, 2.88 ns at ss_cold
-against 2.5 ns. The row is pending and no attempt has been made on it yet.
+and passes DRC and LVS. Its first drawing (17a237b, 4341 um2) slowed the comparator and
+made its delay move with supply. Its own bench, the comparator alone on ramps with a bench
+mirror for pbias and pcas, gave a delay shift of 2.08 to 2.88 ns over the corners against
+2.5 ns (signoff run of signoff/hoiro_comparator.toml), and the whole oscillator 2.32 ns at
+tt and 3.08 ns at ss_cold (comparator_delay, CI run of 17a237b), where the schematic gave
+0.62 and 1.25 ns.
+
+The node capacitances of the extracted netlist put the cause on two nodes. The clamped
+preamplifier output d2 carries about 11 fF of wiring and the gain-stage output o2 6 to 8 fF
+(the 13 um cascode Mplc and the inverter at the far end of the row). With every wiring
+capacitor removed from the extracted netlist, a study deck gave 0.58 ns at tt and 1.18 ns
+at ss_cold, close to the schematic. The shift does not scale with the delay. The tail and
+gain-stage currents follow vdd through the mirror and the ramp slope follows vdd too, so
+every slow node adds a delay term that falls with supply.
+
+Attempts on the delay shift, each with the figures of the bench named:
+
+1. The gain stage Mn3 was cut from 1/1 to 0.5/0.5 um to unload d2. The comparator alone gave
+   1.60, 2.51 and 1.95 ns at tt, ss_cold and ff_hot (signoff run of the comparator
+   configuration).
+2. The clamp was swept on the extracted layout with Mn3 at 0.5/0.5 um (study decks, edited
+   extracted netlist, comparator alone, tt/ss_cold/ff_hot): 0.35/525 um gave 1.65, 2.17 and
+   1.70 ns, 0.35/450 um 1.78, 2.07 and 1.74 ns, 0.35/375 um 2.38, 2.34 and 2.15 ns, and
+   0.35/300 um 3.02, 2.82 and 2.83 ns. Before that, with Mn3 at 1/1 um, 300, 150 and
+   75 kohm were all worse (2.9 to 5.6 ns at ss_cold). The 450 um clamp was kept. In the
+   whole oscillator it gave 1.76, 3.03 and 1.87 ns (comparator_delay).
+3. The tail and the gain-stage load were made 1.5 times wider (192/1 and 96/1 um) with the
+   450 um clamp. The whole oscillator gave 2.88 ns at ss_cold (comparator_delay) and the
+   comparator alone 2.88 ns at ff_hot, for about 15 uA more supply current, so it was not
+   kept.
+
+Two floorplans were also tried and dropped. With the clamp row at the bottom of the cell d2
+rose to 15.3 fF and ss_cold to 2.76 ns. With the output stage moved into the pair's row o2
+rose to 12 fF, ss_cold to 2.81 ns and the area to 6456 um2 (comparator alone).
+
+Gain-stage trip point
+---------------------
+
+With Mn3 at 0.5/0.5 um, code 127 at ff_hot drifted 3.27% (drift_ends, ff_hot) and moved
+1.09% over supply (supply_ends, ff_hot). A DC run of the reference path at ff (study deck)
+gave a ramp current over vth that falls by 1.7% from 27 to 125 C at code 127, while the
+transient gave a rise of 3.3%. The study transients at code 127 showed why. At 125 C one
+ramp tripped the comparator 49 mV below vth and the other 37 mV above it, against a few
+millivolts at 27 C. The gain stage Mn3 trips when d2 falls to the Vgs that it needs for the
+load current, and a 0.5/0.5 um device needs far less than the 4/8 um loads that set d1, so
+it tripped well away from the preamplifier's balance. At ff_hot the tail node sits near
+1.30 V, so d2 can rise only about 80 mV above d1 before the pair leaves saturation. The
+trip point then lies where the preamplifier gain differs in the two directions, and the
+swap no longer cancels it. The sum of the two trip levels fell by about 40 mV against
+27 C, which shortened the period by about 5%.
+
+Mn3 at 0.5/1 um runs at about the loads' current density and trips near the balance. Code
+127 at ff_hot then moved -1.21% at -40 C and -1.34% at 125 C (study transients). 0.5/1.5 um
+gave +17% at 125 C, so the trip point must stay below the top of d2's swing there, and
+0.5/0.75 um gave 2.28% (drift_ends, ff_hot). With 0.5/1 um (signoff sim, 2026-12-23):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - drift at codes 0 and 127 (drift_ends), %
+     - 1.70
+     - 1.74
+     - 1.66
+   * - supply at codes 0 and 127 (supply_ends), %
+     - 0.46
+     - 0.47
+     - 0.23
+   * - tdA + tdB shift (comparator_delay), ns
+     - 2.49
+     - 3.71
+     - 1.74
+
+The trip point now sits near balance, where the second stage sees less overdrive, so the
+delay shift rose at tt and ss_cold. 0.5/0.75 um gave 3.39 ns at ss_cold. The row
+comparator_delay_shift stays pending with the figures above. It is a budget that guards
+the supply rows, and those rows are met with this comparator. The comparator alone gave
+2.57 to 2.69 ns over the corners (signoff run of the comparator configuration), so its row
+stays pending too. The d2 headroom at ff_hot limits this preamplifier, because a trip point that mismatch
+or process moves up comes close to it.

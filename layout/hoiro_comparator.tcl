@@ -30,12 +30,12 @@ set rows {
         } 14.33}
     {below {
         {mos Mna nfet 2 8 2 {d1 vss d2} {d1 d1} vss}
-        {mos Mn3 nfet 1 1 1 {o2 vss} {d2} vss}
+        {mos Mn3 nfet 0.5 1 1 {o2 vss} {d2} vss}
         {mos Mnb nfet 2 8 2 {d2 vss d1} {d1 d1} vss}
         {mos Mi1n nfet 0.5 0.15 1 {o3 vss} {o2} vss}
         {mos Mi1p pfet 1 0.15 1 {o3 vdd} {o2} vdd}
 }}
-    {above {{res Rrl 30 20 {d1 d2} vss}} 3.65}
+    {above {{res Rrl 22.5 20 {d1 d2} vss}} 3.65}
     {below {
         {mos Mi2p pfet 1 0.15 1 {vdd o3b} {o3} vdd}
         {mos Mi2n nfet 0.5 0.15 1 {vss o3b} {o3} vss}

@@ -173,7 +173,7 @@ C {lab_pin.sym} -80 0 2 0 {name=l18 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 80 0 0 0 {name=l19 sig_type=std_logic lab=cs}
 C {lab_pin.sym} -180 0 0 0 {name=l20 sig_type=std_logic lab=a}
 C {lab_pin.sym} 180 0 2 0 {name=l21 sig_type=std_logic lab=b}
-C {sky130_fd_pr/res_high_po.sym} 0 70 1 0 {name=Rrl W=0.35 L=600 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 70 1 0 {name=Rrl W=0.35 L=450 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 40 3 0 {name=l22 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -80 160 0 1 {name=Mn1 L=8 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 80 160 0 0 {name=Mn2 L=8 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -191,7 +191,7 @@ C {lab_pin.sym} 340 -15 2 0 {name=l32 sig_type=std_logic lab=o2a}
 C {sky130_fd_pr/pfet_01v8.sym} 320 40 0 0 {name=Mplc L=0.5 W=4 nf=2 mult=1 ad=0.58 pd=4.58 as=1.16 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 360 40 2 0 {name=l33 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 40 0 0 {name=l34 sig_type=std_logic lab=pcas}
-C {sky130_fd_pr/nfet_01v8.sym} 320 160 0 0 {name=Mn3 L=1 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 160 0 0 {name=Mn3 L=1 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 360 160 2 0 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 340 210 1 0 {name=l36 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 400 100 3 0 {name=l37 sig_type=std_logic lab=o2}
@@ -240,10 +240,10 @@ T {tail 128/1 um, 4x the 32/1 um mirror unit, about 19 uA} 40 -200 0 0 0.2 0.2 {
 T {pair 24/0.75 um, own n-well tied to cs} -400 -60 0 0 0.2 0.2 {}
 T {L 0.75 um keeps 0.18 V over the tail at ss_cold} -400 -40 0 0 0.2 0.2 {}
 T {loads 4/8 um, gm and flicker below the pair's} -130 240 0 0 0.2 0.2 {}
-T {clamp res_high_po 0.35/600 um, about 600 kohm,} -130 260 0 0 0.2 0.2 {}
-T {holds d1 and d2 near balance, gain 34} -130 280 0 0 0.2 0.2 {}
+T {clamp res_high_po 0.35/450 um, about 450 kohm,} -130 260 0 0 0.2 0.2 {}
+T {holds d1 and d2 near balance; 450 not 600 um for the drawn d2} -130 280 0 0 0.2 0.2 {}
 T {gain stage} 300 -330 0 0 0.3 0.3 {}
-T {1/1 um, a small gate keeps d2 light} 260 240 0 0 0.2 0.2 {}
+T {0.5/1 um, load current density, trips near balance} 260 240 0 0 0.2 0.2 {}
 T {load 64/1 um, 2x mirror unit, about 10 uA} 260 260 0 0 0.2 0.2 {}
 T {4/0.5 um cascode keeps o2 light} 260 280 0 0 0.2 0.2 {}
 T {inverters} 480 -330 0 0 0.3 0.3 {}

@@ -12,6 +12,9 @@ LEAVES = ("hoiro_divider", "hoiro_v2i", "hoiro_trimres", "hoiro_mirror", "hoiro_
 COMPARATOR = "hoiro_comparator"
 CODE = 64
 
+# The run is made at tt only, where code 64 settles within 6 us.
+STOP = "6u"
+
 # The kit's special_nfet_01v8, which the flip-flop uses, scales its mismatch by MC_MM_SWITCH alone,
 # so both parameters are held at 0.
 MATCHED = ".param mismatch_factor=0 MC_MM_SWITCH=0"
@@ -107,9 +110,9 @@ def main():
 
         # Run code 64 with each copy
         print(f"sample with seed {setting.seed} at {setting.corner}, code {CODE}", flush=True)
-        mismatched_run = simulate(setting, "comparator_mismatch", CODE, netlist=comparator_only)
+        mismatched_run = simulate(setting, "comparator_mismatch", CODE, netlist=comparator_only, stop=STOP)
         print(f"comparator mismatch: {mismatched_run.frequency / 1e6:.6f} MHz", flush=True)
-        matched_run = simulate(setting, "matched", CODE, netlist=matched)
+        matched_run = simulate(setting, "matched", CODE, netlist=matched, stop=STOP)
         print(f"matched: {matched_run.frequency / 1e6:.6f} MHz", flush=True)
 
         difference = half_period_difference(mismatched_run.waveform, mismatched_run.vdd / 2)
