@@ -29,6 +29,10 @@ xmirror_ref en_ref vdd 0 pcas_ref ich1_ref ich2_ref pbias_ref pol_ref polb_ref h
 vramp1 ich1_ref 0 {0.08 * vsup}
 vramp2 ich2_ref 0 {0.08 * vsup}
 
+* Seed the operating point. Without it the first point fails to converge at ss, -40 C, 1.98 V.
+.nodeset v(vth_ref)={0.155 * vsup} v(vi_ref)={0.037 * vsup} v(rs_ref)={0.037 * vsup}
++ v(pcas_ref)={vsup - 1.22} v(pbias_ref)={vsup - 1.12}
+
 .control
 dc vcode_ref 0 127 1
 wrdata sweep.txt i(vramp1) v(vth_ref)

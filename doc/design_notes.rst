@@ -602,3 +602,83 @@ the supply rows, and those rows are met with this comparator. The comparator alo
 2.57 to 2.69 ns over the corners (signoff run of the comparator configuration), so its row
 stays pending too. The d2 headroom at ff_hot limits this preamplifier, because a trip point that mismatch
 or process moves up comes close to it.
+
+Crossings on the extracted comparator
+-------------------------------------
+
+``make crossings`` was run again with the 0.5/1 um gain stage (extracted comparator,
+2026-12-23), now with the trim, comparator_tail and powerup benches as well. The trim bench
+at ss_cold_hv first stopped, because the DC sweep of the reference path found no operating
+point at ss, -40 C and 1.98 V (gmin and source stepping failed at a diffusion resistor's
+junction). The sweep deck now seeds vth, vi, rs, pcas and pbias with .nodeset, which gave
+the same sweep to within 5e-7 at ff_hot, where both converge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - ss_cold_hv
+     - ff_hot_lv
+     - ss_rc_low
+     - ff_rc_high
+   * - phase margin (loop), deg
+     - 60.3
+     - 61.9
+     - 62.7
+     - 63.0
+   * - gain margin (loop), dB
+     - 21.4
+     - 23.8
+     - 22.1
+     - 23.8
+   * - tail source-drain voltage (comparator_tail), V
+     - 0.496
+     - 0.453
+     - 0.177
+     - 0.775
+   * - tdA + tdB shift (comparator_delay), ns
+     - 3.71
+     - 1.74
+     - 2.63
+     - 2.42
+   * - first period (startup), us
+     - 3.48
+     - 2.03
+     - 2.43
+     - 3.11
+   * - first period after a supply ramp (powerup), us
+     - 2.02
+     - 1.05
+     - 0.70
+     - 1.55
+   * - coarse code picked (trim)
+     - 0
+     - 3
+     - 3
+     - 0
+   * - code 0 (trim), MHz
+     - 0.625
+     - 0.788
+     - 0.770
+     - 0.640
+   * - code 127 (trim), MHz
+     - 1.253
+     - 1.563
+     - 1.529
+     - 1.279
+   * - largest step (trim), %
+     - 0.580
+     - 0.569
+     - 0.575
+     - 0.640
+
+Two rows miss at the crossings and are listed in signoff/pending. The delay shift misses at
+ss_cold_hv and ss_rc_low. Its bench sweeps the supply itself, so ss_cold_hv repeats the
+ss_cold case (see Gain-stage trip point) and ff_hot_lv the ff_hot case. The largest
+trim step at ff_rc_high is the carry from code 63 to 64, 0.631% in the transient and 0.640%
+in the DC sweep, where the law itself gives 0.576%. Fast switches against high resistors
+leave the on-resistance that the divider's switches cancel at code 64 short of its
+design share, and the law keeps only 4% of the limit in hand. With the coarse select the
+7-bit range is wider than it needs to be (code 0 at 0.62 to 0.79 MHz and code 127 at 1.25
+to 1.56 MHz at the crossings), so a law with larger fixed segments and smaller steps is
+the fix. It changes the divider and the trim resistor and was not made in this revision.

@@ -268,3 +268,34 @@ below, the plan review's from row 26 on.
      - low
      - None needed, the measured current is within the row.
      - current bench at tt
+
+Extracted comparator
+--------------------
+
+The whole oscillator on the extracted comparator was read as waveforms at the corners
+where its rows failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 32
+     - About 11 fF of wiring on the clamped node d2 and 6 to 8 fF on o2 make the delay
+       move with supply (3.08 ns at ss_cold against 2.5 ns).
+     - medium
+     - A 450 kohm clamp. The budget stays unmet after three recorded attempts (3.71 ns at
+       ss_cold with the present gain stage), while the supply rows that it guards are met.
+     - comparator_delay bench and the comparator alone, every corner (both rows pending)
+   * - 33
+     - A 0.5/0.5 um gain stage trips far below the preamplifier's balance. At ff_hot d2 can
+       rise only 80 mV above d1, so the swap no longer cancels the trip offset, and code
+       127 drifts 3.27% and moves 1.09% over supply.
+     - high
+     - A 0.5/1 um gain stage at the loads' current density. Code 127 at ff_hot then drifts
+       1.66% and moves 0.23%.
+     - drift_ends and supply_ends benches, every corner

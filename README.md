@@ -102,7 +102,7 @@ clamped preamplifier node. Rows with less than 20% in hand in the single runs ar
 period_jitter at ss_cold (25%), startup at ss_cold (19%), trim_step (4%) and
 split_temperature_drift (6 to 9%).
 
-The comparator core measures 4341 um2 (signoff run of `signoff/hoiro_comparator.toml`, DRC
+The comparator core measures 3987 um2 (signoff run of `signoff/hoiro_comparator.toml`, DRC
 and LVS clean, planted layout fault caught by LVS).
 
 ![Comparator layout](doc/hoiro_comparator_layout.png)
