@@ -681,4 +681,9 @@ leave the on-resistance that the divider's switches cancel at code 64 short of i
 design share, and the law keeps only 4% of the limit in hand. With the coarse select the
 7-bit range is wider than it needs to be (code 0 at 0.62 to 0.79 MHz and code 127 at 1.25
 to 1.56 MHz at the crossings), so a law with larger fixed segments and smaller steps is
-the fix. It changes the divider and the trim resistor and was not made in this revision.
+the fix. The carry at the sign-off corners lies between 0.46% (ss_cold) and 0.54% (ff_hot),
+so the law's step must fall to about 0.5% to hold this spread under 0.6%. A smaller step
+also narrows the range, and split_trim_code127 at ss_cold keeps only 3.5% beyond its mark at
+coarse code 0, the fastest setting (CI run of 39b178e), so the coarse ladder must move
+with the law. The change touches the divider, the trim resistor and the capacitors and
+was not made in this revision.

@@ -39,7 +39,7 @@ and logic. The supply cancels in the tap ratio.
 | hoiro_trimres | 285 r fixed plus seven binary-weighted segments, each bypassed by an nfet scaled with its segment |
 | hoiro_mirror | pfet low-voltage cascode mirror whose two main devices swap input and output roles with the phase, output cascode steered to the running ramp, series-resistor cascode bias |
 | hoiro_caps | two 6.6 pF cap_mim_m3_1 capacitors with nfet reset switches, and on each a 1 pF and a 2 pF unit that the coarse code switches in |
-| hoiro_comparator | input swap switches, 24/0.75 um pfet pair in its own well with 4/8 um nfet loads and a 600 kohm clamp, gain stage, inverters, output polarity swap; drawn in Magic (layout/) |
+| hoiro_comparator | input swap switches, 24/0.75 um pfet pair in its own well with 4/8 um nfet loads and a 450 kohm clamp, 0.5/1 um gain stage, inverters, output polarity swap; drawn in Magic (layout/) |
 | hoiro_logic | sky130_fd_sc_hd toggle flip-flop, blanking started by the phase change (about 100 ns), break-before-make phases, trim buffers, clock buffer |
 
 The leaves are xschem schematics in `xschem/`. The top level `spice/hoiro.spice` joins them
@@ -63,44 +63,57 @@ nearest 1 MHz) and then runs the 7-bit search.
 
 ## Results
 
-The table holds figures of the second revision from single `signoff sim` runs on
-2026-12-23, one bench at one corner, on commits 05590d5 to 17a237b of this history. A figure
-marked (x) ran with the extracted comparator (its first drawing, 17a237b), every other figure ran on the schematic
-netlists with estimated wire loads. The inter-block wiring at the top level is not drawn,
-so its loads in `spice/hoiro.spice` stay estimates. An empty cell was not run at that corner
-in these runs. The whole `signoff run` of this commit is the one that CI makes.
+The table holds the figures of the CI run of 39b178e (`.ci/run` on a clean clone with an
+empty HOME, 2026-12-23, 31 minutes on 8 cores, verdict SIGNOFF OPEN). Every bench that holds
+the comparator ran its extracted netlist (wiring capacitance from Magic). The other leaves
+ran as schematics with estimated wire loads, and the inter-block wiring of the top level is
+not drawn, so its loads in `spice/hoiro.spice` stay estimates. The jitter figure is an
+estimate from .noise runs. The trim rows run at the coarse code that the production
+procedure picks at each corner (1, 0 and 3 at tt, ss_cold and ff_hot).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
-| trim_code0 (coarse code picked) | at most 0.95 MHz | 0.7285 (1) | 0.628 (0) | 0.7938 (3) |
-| trim_code127 | at least 1.05 MHz | 1.451 | 1.2515 | 1.611 |
+| trim_code0 | at most 0.95 MHz | 0.7231 | 0.6229 | 0.7888 |
+| trim_code127 | at least 1.05 MHz | 1.4438 | 1.2431 | 1.5679 |
 | trim_step | at most 0.6 % | 0.5711 | 0.5767 | 0.5737 |
-| temperature_drift | at most 2 % | 1.465 | | |
-| supply_sensitivity | at most 0.5 % | | 0.2157 | 0.2025 |
-| period_jitter (estimate) | at most 1 ns rms | 0.603 | 0.747 | 0.517 |
-| startup (coarse code 0, code 0) | at most 5 us | 2.774 | 4.033 (x) | |
-| supply_current | at most 80 uA | 52.1 | | |
-| loop_phase_margin | at least 45 deg | | | 57.3 |
-| loop_gain_margin | at least 10 dB | | | 22.5 |
-| comparator_delay_shift | at most 2.5 ns | | 1.254 | |
-| temperature_drift_code_ends | at most 2 % | | | 1.640 |
-| powerup_start | at most 5 us | 0.964 | 2.161 | |
-| split_trim_code0 | at most 0.95 MHz | 0.7925 | | |
-| split_trim_code127 | at least 1.05 MHz | 1.2526 | | |
-| split_temperature_drift | at most 2 % | 1.880 | | |
-| split_supply_sensitivity | at most 0.5 % | 0.262 | | |
-| comparator_alone_delay_shift (x) | at most 2.5 ns | 2.08 to 2.88 over the corners, 2.88 at ss_cold | | |
+| temperature_drift | at most 2 % | 1.500 | 1.555 | 1.359 |
+| supply_sensitivity | at most 0.5 % | 0.298 | 0.311 | 0.257 |
+| comparator_mismatch (30 samples) | at most 0.1 % | 0.0508 | | |
+| period_jitter (estimate) | at most 1 ns rms | 0.576 | 0.752 | 0.724 |
+| startup (coarse code 0, code 0) | at most 5 us | 2.713 | 4.031 | 1.848 |
+| supply_current | at most 80 uA | 52.2 | | |
+| trimmed_accuracy | at most 0.5 % | 0.244 | 0.115 | 0.084 |
+| full_range_accuracy | at most 2.5 % | 1.572 | | |
+| loop_phase_margin | at least 45 deg | 62.2 | 67.3 | 56.8 |
+| loop_gain_margin | at least 10 dB | 22.6 | 23.5 | 22.5 |
+| supply_sensitivity_code_ends | at most 0.5 % | 0.460 | 0.474 | 0.230 |
+| temperature_drift_code_ends | at most 2 % | 1.699 | 1.740 | 1.657 |
+| comparator_delay_shift (pending) | at most 2.5 ns | 2.49 | 3.71 | 1.74 |
+| comparator_tail_margin | at least 0.15 V | 0.451 | 0.204 | 0.733 |
+| powerup_start | at most 5 us | 1.631 | 1.661 | 1.241 |
+| split_trim_code0 | at most 0.95 MHz | 0.7873 | 0.5462 | 0.8798 |
+| split_trim_code127 | at least 1.05 MHz | 1.2451 | 1.0871 | 1.7492 |
+| split_temperature_drift | at most 2 % | 1.866 | 1.862 | 1.347 |
+| split_supply_sensitivity | at most 0.5 % | 0.352 | 0.293 | 0.276 |
+| reference_mismatch_shift (30 samples) | at most 4 % | 1.293 | | |
+| reference_mismatch_drift (30 samples) | at most 2 % | 1.584 | | |
+| reference_mismatch_supply (30 samples) | at most 0.5 % | 0.497 | | |
+| comparator_alone_delay_shift (pending) | at most 2.5 ns | 2.57 to 2.69 over the corners, 2.69 at ss_cold | | |
 
-The extracted comparator lowers f at code 64 at tt by about 1.3% (1.0304 to 1.0167 MHz at
-coarse code 1, trim bench). The CI run of 17a237b (`.ci/run` on a clean clone, extracted
-comparator of its first drawing) met every trim, trimmed, split, start-up, power-up and
-reference-mismatch row, caught both planted circuit faults, and failed three rows that now
-stand in `signoff/pending`: comparator_delay_shift (3.08 ns at ss_cold),
-temperature_drift_code_ends (2.99% at ff_hot, code 127) and supply_sensitivity_code_ends
-(1.12% at ff_hot, code 127). All three come from the wiring capacitance on the comparator's
-clamped preamplifier node. Rows with less than 20% in hand in the single runs are
-period_jitter at ss_cold (25%), startup at ss_cold (19%), trim_step (4%) and
-split_temperature_drift (6 to 9%).
+Both planted circuit faults and the planted layout fault were caught. The stretch rows
+missed (drift 1.55% against 1%, jitter 0.75 ns against 0.3 ns). The two delay-shift rows
+stand in `signoff/pending` after three recorded attempts each (doc/design_notes.rst), as do
+the parts of the specification that are not built yet. The delay shift is a budget for the
+supply rows, and those rows are met. Rows with less than 20% of the limit in hand are
+reference_mismatch_supply (0.6%, one sample at 0.497%), trim_step (4%),
+supply_sensitivity_code_ends at tt and ss_cold (5 to 8%), split_temperature_drift at tt and
+ss_cold (7%), temperature_drift_code_ends (13 to 17%), split_trim_code127 at ss_cold (3.5%
+beyond the mark) and startup at ss_cold (19%).
+
+The crossings of the ranges (`make crossings`, outside the sign-off) are recorded in
+doc/design_notes.rst. Two rows miss there and stand in `signoff/pending`: trim_step with
+fast devices and high passives (0.64%, the carry at code 64) and the delay shift with slow
+devices at -40 C.
 
 The comparator core measures 3987 um2 (signoff run of `signoff/hoiro_comparator.toml`, DRC
 and LVS clean, planted layout fault caught by LVS).
