@@ -687,3 +687,17 @@ also narrows the range, and split_trim_code127 at ss_cold keeps only 3.5% beyond
 coarse code 0, the fastest setting (CI run of 39b178e), so the coarse ladder must move
 with the law. The change touches the divider, the trim resistor and the capacitors and
 was not made in this revision.
+
+Whole oscillator at ss_cold
+---------------------------
+
+One whole-oscillator transient at ss_cold (1.62 V, -40 C, code 64, coarse code 1, extracted
+comparator, 8 us) was run as a study deck from the supply bench's deck of the CI run of
+39b178e. It saved the ramps, vth, cmp, clkint, ready, the blanking node and both resets.
+The first half period after enable lasts 1297 ns, the second 705 ns, and from then on the
+half periods are 638.4 and 657.6 ns. The ramps peak at 0.2600 and 0.2554 V against vth
+of 0.2517 and 0.2501 V at the trips, so the edges lag vth by about 21 and 14 ns. Each of the
+12 toggles has one clkint pulse, 0.80 to 0.84 ns wide. cmp stays high for 1.3 ns and is
+at 0 V when ready returns, 114 and 167 ns after the toggle. The old capacitor is reset 0.34
+to 0.98 ns after the pol edge. vth dips by 11 mV after one phase change and by 23 mV after
+the other, and is back within 1 mV of its trip value about 250 ns later, well before the trip.
