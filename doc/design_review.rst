@@ -213,7 +213,8 @@ below, the plan review's from row 26 on.
      - powerup bench (supply ramp from 0.7 V with en high, both flip-flop states, cmp high
        while the comparator is dead), startup and trim benches at every corner
    * - 23
-     - vth dips by 12 to 13 mV at each phase change and recovers within about 200 ns.
+     - vth dips by 12 to 13 mV at each phase change at tt (11 and 23 mV at ss_cold) and
+       recovers within about 200 to 250 ns.
      - low
      - None needed while both halves see it alike. The model must take vth at the trip.
      - model agreement row (pending with the model)
