@@ -216,8 +216,9 @@ below, the plan review's from row 26 on.
      - vth dips by 12 to 13 mV at each phase change at tt (11 and 23 mV at ss_cold) and
        recovers within about 200 to 250 ns.
      - low
-     - None needed, because vth is back within 1 mV before the trip at tt and ss_cold. The
-       model must take vth at the trip.
+     - None needed, because vth recovers long before the trip (within 1 mV about 250 ns
+       after the phase change at ss_cold, where a half period lasts 638 ns). The model must
+       take vth at the trip.
      - model agreement row (pending with the model)
    * - 24
      - Thin margins at the kit corners (trim ends 0.4 to 0.5%, start-up 6% at ss_cold).
