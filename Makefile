@@ -16,7 +16,7 @@ CORNER ?= tt
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all netlist layout layout-png sim main test signoff crossings clean kit kit-layout
+.PHONY: all netlist layout layout-png sim main test signoff crossings records clean kit kit-layout logic logic-sweep flow datasheet
 
 all: netlist
 
@@ -65,6 +65,15 @@ sim: netlist
 main: netlist
 	signoff sim $(CONFIG) trimmed --corner tt
 
+# RTL benches of the calibration engine, which need no netlist
+logic:
+	signoff sim $(CONFIG) logic --corner tt --out build/sim/logic
+
+# Sweep of 400 parts over the oscillator law, kept out of the logic bench because it takes about a minute
+logic-sweep:
+	@rm -rf build/sim/logic-sweep && mkdir -p build/sim/logic-sweep
+	SIGNOFF_DIR=build/sim/logic-sweep PYTHONPATH=python $(PYTHON) -m hoiro.logic --sweep
+
 test: netlist
 	PYTHONPATH=python $(PYTHON) -m pytest -q tests
 
@@ -84,6 +93,28 @@ crossings: netlist
 	@grep -h "^row " build/crossings/*.log | sort
 	@missing=$$(grep -L "^row " build/crossings/*.log); \
 	  if [ -n "$$missing" ]; then echo "error: no figures in $$missing" >&2; exit 1; fi
+
+# Model bench at each corner, then every code and the calibration over supply and temperature on the model
+records: netlist
+	@rm -rf build/records && mkdir -p build/records
+	@for corner in $(CORNERS); do \
+	  echo "model $$corner"; \
+	  signoff sim $(CONFIG) model --corner $$corner --out build/records/model-$$corner > build/records/model-$$corner.log 2>&1 & \
+	done; wait
+	@grep -h "^model " build/records/model-*.log | sort
+	PYTHONPATH=python $(PYTHON) -m hoiro.records build/records $(CORNERS)
+
+# Calibration engine through the stock OpenROAD flow, timed at its slow and fast corners
+flow:
+	PYTHONPATH=python $(PYTHON) -m hoiro.flow
+
+# Datasheet plots and table of electrical characteristics from one sign-off run
+RUN ?= build/signoff/hoiro
+RUN_NAME ?=
+
+datasheet:
+	@test -n "$(strip $(RUN_NAME))" || { echo 'error: name the run, for example make datasheet RUN_NAME="CI run of 94afc13, 2026-12-24"' >&2; exit 2; }
+	PYTHONPATH=python $(PYTHON) doc/datasheet.py $(RUN) --run "$(RUN_NAME)"
 
 clean:
 	rm -rf build

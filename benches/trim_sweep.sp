@@ -35,7 +35,7 @@ vramp2 ich2_ref 0 {0.08 * vsup}
 
 .control
 dc vcode_ref 0 127 1
-wrdata sweep.txt i(vramp1) v(vth_ref)
+wrdata sweep.txt i(vramp1) v(vth_ref) v(vi_ref)
 .endc
 
 .end

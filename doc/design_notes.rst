@@ -701,3 +701,182 @@ of 0.2517 and 0.2501 V at the trips, so the edges lag vth by about 21 and 14 ns.
 at 0 V when ready returns, 114 and 167 ns after the toggle. The old capacitor is reset 0.34
 to 0.98 ns after the pol edge. vth dips by 11 mV after one phase change and by 23 mV after
 the other, and is back within 1 mV of its trip value about 250 ns later, well before the trip.
+
+Third revision
+==============
+
+The notes below record the work that added the real-number model, the calibration engine
+and its flow. Every run was made on 2026-12-23 with ``signoff sim`` on the netlists that the
+sign-off simulates (extracted comparator, the other leaves as schematics), unless a note
+says otherwise.
+
+DC sweeps away from the corner's own supply
+-------------------------------------------
+
+The model was first to take the reference path's current and taps from DC sweeps of all
+128 codes at the nine points of 1.62, 1.8 and 1.98 V by -40, 27 and 125 C. At tt, -40 C and
+1.8 V the sweep found no operating point near code 34: gmin stepping and source stepping
+failed, and ngspice named the junction diodes of the divider's res_generic_nd and a singular
+matrix at the divider's switch nodes. Raising itl1 and itl2 to 500, gmin to 1e-10, a shunt
+of 1e11 or 1e10 ohm, or sweeping down from code 127 moved the failure but did not remove it,
+and an operating point per code failed at about one code in five. A transient that stepped
+the code stopped at the first step, because the floor() decoders of the deck jump in time.
+The sweep at the corner's own supply and temperature converges at every corner, as the trim
+bench shows, so the model takes every code from that sweep, and its supply and temperature
+terms come from transients that start with en low (next note).
+
+Ramps of the opened oscillator
+------------------------------
+
+The model's capacitance and delays come from the oscillator opened between comparator and
+logic (benches/model_ramps.sp): the comparator drives a copy of the logic's input gate,
+and a source drives the logic's cmp input, so each pulse toggles the phase. In the first
+deck each pulse came 1.6 us after the last, so a ramp ran on to about 1 V before it was
+reset. The ramp after it was 12% short (415.8 ns against 468.9 ns in the whole oscillator,
+tt, code 64, coarse code 1): a ramp far above vth leaves the swapped mirror's output device
+out of saturation, and its nodes take the next phase to recover. With the pulse placed where
+the comparator's output would reach the logic, the ramps were 482.07 and 468.57 ns against
+482.1 and 468.9 ns in the whole oscillator, and the period 976.10 ns against 976.42 ns.
+
+The bench now runs three passes over 14 points (every coarse code at code 64, codes 0 and 127
+at coarse code 1, and code 64, coarse code 1 at the eight other points of the grid). The
+first places each pulse 10% plus 30 ns behind a ramp estimated from the sweep and the drawn
+capacitance, and gives the comparator delays and the first trip of C2, which the later
+passes repeat exactly. The second places the pulse into phase A from that trip and the one
+into phase B 5% late. The third places both from the second's trips, and its ramps and
+logic delays are the ones kept. Two passes were tried first, with the pulse into phase B
+placed 1% behind the first pass's ramp of C1. At ff_hot, code 127, that ramp came out more
+than 1.2% short (its estimate was 16% long, as the low capacitor corner makes the drawn
+capacitance an overestimate), while the comparator delay there is about 3 ns, so the pulse
+came before C1's trip and the run failed.
+
+Model delays
+------------
+
+The delays were first fitted as a quadratic in the logarithm of the ramp's slope over the
+six block points. The fit left 1.6 ns at tt, 1.56 ns at ss_cold and 1.94 ns at ff_hot, and
+the model disagreed with the transistors by up to 0.22% at ff_hot, code 64, a fitted point,
+and by 0.05, 0.11 and 0.23% at the engine's code (model bench, the three corners). The delay
+does not follow the slope alone, because the code also moves the comparator's bias through
+vth and the mirror. The model now takes the delays at code 64 for each coarse code and their
+change along the code from coarse code 1, as it does the capacitance, so the six block
+points are exact. The supply and temperature terms of the delays are ratios, so that a
+change measured at code 64, coarse code 1 scales with the delay at the other codes.
+
+Icarus and the model
+--------------------
+
+Icarus 13 does not take unpacked array parameters, and ``table`` and ``expect`` are
+keywords, so the first model did not compile. The model passes scalars to its quadratic and
+names its grid quantity by number. The logic bench met two more faults of Icarus 13: a
+ternary between two strings returns an empty string, which dropped the bench's findings so
+that every case passed, and $isunknown on a concatenation gives wrong answers. The bench
+joins its findings with if and else and applies $isunknown to a named vector.
+
+Calibration engine
+------------------
+
+The first engine kept the coarse code whose count lay nearest 2048 counts, that is nearest
+in period, while the production procedure keeps the one nearest in frequency. A sweep of 400
+parts over the trim law found three parts near the midpoints between coarse codes where the
+two differ. The engine now compares in frequency: across the target, the fast count 2048 - a
+is nearer than the slow count 2048 + b when 2048 a + 2 a b < 2048 b, which needs one 13 by
+13 bit multiplier. The first bench also held the final code to one count of the nearest,
+but a choice between two measurements, each within one count, can be off by two counts, and
+it expected fail at a range end that lay 0.019% beyond the target, inside the counting
+error. The engine now fails any kept code more than 9 counts (0.44%) from the target, which
+also catches a gap in the trim law (design review, row 35): a 1.2% gap from code 63 to 64
+with 1 MHz in its middle left the first engine 0.88% off with no fail. The sweep
+(``make logic-sweep``, 400 parts, seed 7919) has no miss.
+
+Engine flow
+-----------
+
+At 1.60 V the slow cells are slower at -40 C than at 100 C (the input path is 0.7 ns longer),
+so the flow's slow corner is ss at -40 C and 1.60 V, and its fast corner ff at -40 C and
+1.95 V, the worst of the fast libraries for hold. With only a bound and a hold false path on
+the asynchronous osc input, OpenSTA warned of a missing input delay and an unconstrained
+endpoint. The constraints now give osc an input delay of 0 and keep the bound of 5 ns to the
+synchronizer's first stage, which ignores clock latency.
+
+Model against the transistors
+-----------------------------
+
+The model bench at the three corners (``signoff sim`` of the model bench, 2026-12-23, three
+passes and the delays exact at the block points) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - coarse code and code of the engine on the model
+     - 1, 60
+     - 0, 87
+     - 3, 44
+   * - engine's end on the model, % from 1 MHz (calibration)
+     - 0.242
+     - 0.091
+     - 0.097
+   * - transistors at the engine's code, % from 1 MHz
+     - 0.244
+     - 0.115
+     - 0.084
+   * - agreement at the engine's code, % (model_agreement)
+     - 0.003
+     - 0.024
+     - 0.013
+   * - agreement at codes 0, 64 and 127, %
+     - 0.001, 0.000, 0.010
+     - 0.036, 0.004, 0.028
+     - 0.062, 0.000, 0.023
+   * - agreement at the engine's code at the far temperature, %
+     - 0.064 (125 C)
+     - 0.035 (125 C)
+     - 0.253 (-40 C)
+   * - model's largest step between codes, % (model_trim_step)
+     - 0.557
+     - 0.560
+     - 0.563
+
+The engine picked on the model the same coarse codes as the transistor trim search, and at
+ss_cold and ff_hot the same codes. At tt it picked code 60 (1.0024 MHz), where the trim
+search on the transistors picked 59 (0.9971 MHz); code 60 is the nearer of the two on both.
+
+Records on the model
+--------------------
+
+``make records`` runs the model bench at the three corners and then, on each corner's model,
+the engine at 40 points (1.62, 1.71, 1.8, 1.89, 1.98 V by -40, -15, 0, 27, 50, 85, 105,
+125 C), and a trim at 1.8 V and 27 C held over the same points. On the model runs of the
+table above (``python3 -m hoiro.records``, 2026-12-23) there was no miss:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - largest error after the engine at each point, %
+     - 0.260
+     - 0.281
+     - 0.264
+   * - trimmed at 1.8 V and 27 C to coarse code, code
+     - 1, 60
+     - 0, 84
+     - 3, 42
+   * - largest error over the range of that trim, %
+     - 1.590
+     - 1.712
+     - 1.644
+   * - at
+     - 1.62 V, -40 C
+     - 1.62 V, -40 C
+     - 1.62 V, -40 C
+
+The transistor full-range row at tt gave 1.572% (CI run of 39b178e), against 1.590% on the
+model. ``make logic-sweep`` (400 parts drawn over the trim law, seed 7919, 2026-12-23) had
+no miss.

@@ -302,3 +302,75 @@ where its rows failed.
      - A 0.5/1 um gain stage at the loads' current density. Code 127 at ff_hot then drifts
        1.66% and moves 0.23%.
      - drift_ends and supply_ends benches, every corner
+
+Model and calibration engine
+----------------------------
+
+The model's parameter sources and the engine's window changed from the plan: the supply and
+temperature terms come from transients of the oscillator opened between comparator and
+logic, because DC sweeps away from the corner's own supply at -40 C do not converge, and the
+engine times 128 oscillator periods with the 16 MHz reference instead of counting the
+oscillator over 2^15 reference cycles. The changed plan was reviewed by a reviewer who read
+only the specification and that plan and worked concrete cases through it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 34
+     - A stopped oscillator gives no edge, so a count that ran only inside the window would
+       never saturate and done would never rise.
+     - high
+     - None needed in the engine: its count runs from the start of each measurement, through
+       the 16 discarded periods, so a stopped oscillator saturates it within 8191 reference
+       cycles (512 us) and raises done and fail.
+     - logic bench cases stopped and stopped_midway
+   * - 35
+     - fail is raised only at a range end. A 1.2% gap in the trim law with 1 MHz in its
+       middle gives a part 0.9% off with done and no fail.
+     - medium
+     - The engine fails any kept code beyond TOLERANCE (9 counts, 0.44%). A healthy part lies
+       within half a step and one count, about 7 counts. The first engine passed the new case
+       0.88% off; the present one fails it.
+     - logic bench case trim_gap, make logic-sweep (400 parts, no miss)
+   * - 36
+     - The law's own steps at the code ends (0.595%) leave 0.01 to 0.02% of the step limit,
+       and only codes 0, 64, 127 and the engine's code run as whole oscillators.
+     - medium
+     - None in the model bench: the trim row's DC sweep of the reference path covers every
+       code on the transistors, with the carry at 63 to 64 as a whole-oscillator run, and
+       its largest step at the corners is 0.577%. The model's own step row is printed from
+       its sweep of every code.
+     - trim bench, every corner; model_trim_step
+   * - 37
+     - The model bench costs 14 opened-oscillator runs in each of two passes and about 12
+       whole-oscillator runs over the corners, about 15 CPU minutes, and a fixed 4.6 us run
+       would be too short at ss_cold, code 0.
+     - medium
+     - The corner's own grid point is shared (14 points, not 15), each run's stop time
+       follows its estimated ramps, and a run with a trip missing fails. A third pass was
+       needed at ff_hot (design notes, Model bench), so the bench costs about 8 minutes a corner, the three
+       corners in parallel.
+     - model bench, every corner
+   * - 38
+     - Delay changes over supply and temperature measured at code 64, coarse 1 are applied
+       absolutely at codes with other slopes, and no transistor run checks the model away
+       from the corner.
+     - low
+     - The grid terms of the delays are ratios, and the bench runs the whole oscillator at
+       the engine's code at the far end of the temperature range and prints the model's
+       agreement there (agreement_far_pct).
+     - model bench, every corner
+   * - 39
+     - A quadratic fit of the delays against the ramp's slope over six points leaves a
+       residual that no budget covers.
+     - low
+     - The fit left 1.6 to 1.9 ns (0.16 to 0.19% of the period) and 0.22% of disagreement at
+       ff_hot at a fitted point. The delays are now taken at code 64 for each coarse code,
+       with the change along the code from coarse 1, so the six block points are exact.
+     - model bench, every corner

@@ -46,7 +46,7 @@ def supply(folder, vdd):
 def trim(folder, vdd):
     level = vdd / 2
     found = {setting: oscillator(folder / f"osc_code{setting}.txt", level) for setting in (0, 63, 64, 127)}
-    codes, (current, threshold) = read(folder / "sweep.txt", 2)
+    codes, (current, threshold, _) = read(folder / "sweep.txt", 3)
     if len(codes) != 128 or np.any(np.abs(codes - np.arange(128)) > 1e-6):
         raise MeasureError("sweep.txt does not hold codes 0 to 127 in order")
     if np.any(current <= 0) or np.any(threshold <= 0):

@@ -29,7 +29,7 @@ def main():
         with open("sweep.txt", "w") as stream:
             for code in range(128):
                 current = 4.6e-6 * f0 / 1e6 * (320 + code) / (447 - code)
-                stream.write(f" {code:.12e} {current:.6e} {code:.12e} {0.29:.6e}\n")
+                stream.write(f" {code:.12e} {current:.6e} {code:.12e} {0.29:.6e} {code:.12e} {0.07:.6e}\n")
         print("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000")
         return 0
 

@@ -61,10 +61,32 @@ nearest 1 MHz) and then runs the 7-bit search.
 | coarse0, coarse1 | input | Coarse code n (coarse1 is the MSB) sets each timing capacitor to 6.6 + n pF, so code 0 is the fastest. The part powers up with code 0. |
 | clk | output | Oscillator output, the phase of the toggle flip-flop, buffered by a kit cell |
 
+## Calibration engine and model
+
+`rtl/hoiro_cal.sv` is a synthesisable calibration engine that sets the coarse code and then
+runs a successive-approximation search on the trim code. It times 128 oscillator periods
+with a 16 MHz reference clock (2048 counts at 1 MHz, one count 0.049%), after a synchronizer
+and 16 discarded periods at each code. It keeps the coarse code nearest 1 MHz at trim code
+64, searches bits 6 down to 0, and keeps the nearer of the two codes beside the target. A
+kept code more than 9 counts (0.44%) from the target, or a stopped oscillator, raises fail
+with done. A calibration takes about 12 windows, 1.7 ms at 1 MHz. The engine goes through the
+stock OpenROAD flow on sky130hd (`flow/hoiro_cal/`, `make flow`).
+
+`model/hoiro_osc.sv` is a real-number SystemVerilog model of the oscillator, with real
+supply and temperature ports. It computes each half period as Ceff R (vth / vi) plus the
+edge delay of that phase, from parameters that the model bench (`python/hoiro/model.py`)
+takes from block runs at the same corner: a DC sweep of the reference path over every code,
+and transients of the oscillator opened between comparator and logic for the ramp
+capacitance and the delays, at every coarse code and over a grid of supply and temperature.
+The bench then runs the engine on the model in Icarus and compares the model with the whole
+oscillator on transistors.
+
 ## Results
 
-The table holds the figures of the CI run of 39b178e (`.ci/run` on a clean clone with an
-empty HOME, 2026-12-23, 31 minutes on 8 cores, verdict SIGNOFF OPEN). Every bench that holds
+The table holds the figures of the CI run of 2ab6d61 (`.ci/run` on a clean clone with an
+empty HOME, 2026-12-24, 52 minutes on 8 cores, verdict SIGNOFF OPEN for both
+configurations). Every transistor figure equals that of the CI run of 39b178e, the last run
+before the model and the engine were added. Every bench that holds
 the comparator ran its extracted netlist (wiring capacitance from Magic). The other leaves
 ran as schematics with estimated wire loads, and the inter-block wiring of the top level is
 not drawn, so its loads in `spice/hoiro.spice` stay estimates. The jitter figure is an
@@ -99,21 +121,41 @@ procedure picks at each corner (1, 0 and 3 at tt, ss_cold and ff_hot).
 | reference_mismatch_drift (30 samples) | at most 2 % | 1.584 | | |
 | reference_mismatch_supply (30 samples) | at most 0.5 % | 0.497 | | |
 | comparator_alone_delay_shift (pending) | at most 2.5 ns | 2.57 to 2.69 over the corners, 2.69 at ss_cold | | |
+| model_agreement (model against transistors at the engine's code) | at most 0.5 % | 0.0027 | 0.0239 | 0.0129 |
+| calibration (engine on the model, error from 1 MHz) | at most 0.5 % | 0.2416 | 0.0907 | 0.0969 |
+| model_trim_step (model) | at most 0.6 % | 0.5572 | 0.5601 | 0.5629 |
+| logic_bench (failed cases of 13) | at most 0 | 0 | | |
+| logic_reset (unknown output bits) | at most 0 | 0 | | |
+| flow_setup_slack (slow and fast corners, 5% derate) | at least 0 ns | 4.088 | | |
+| flow_hold_slack | at least 0 ns | 0.208 | | |
+| flow_violations | at most 0 | 0 | | |
 
-Both planted circuit faults and the planted layout fault were caught. The stretch rows
-missed (drift 1.55% against 1%, jitter 0.75 ns against 0.3 ns). The two delay-shift rows
-stand in `signoff/pending` after three recorded attempts each (doc/design_notes.rst), as do
-the parts of the specification that are not built yet. The delay shift is a budget for the
-supply rows, and those rows are met. Rows with less than 20% of the limit in hand are
+All four planted faults of `signoff/hoiro.toml` (three in circuits, one of which moves the
+model's step row, and one in the engine's RTL) and the planted layout fault were caught. The
+engine picked on the model coarse codes 1, 0 and 3 and codes 60, 87 and 44, and the
+transistors at those codes lie 0.244, 0.115 and 0.084% from 1 MHz. The engine routes on
+33168 um2 of die with 1878 cells before fill.
+
+The stretch rows missed (drift 1.55% against 1%, jitter 0.75 ns against 0.3 ns). The two
+delay-shift rows stand in `signoff/pending` after three recorded attempts each
+(doc/design_notes.rst). Every part of the specification is built. The delay shift is a
+budget for the supply rows, and those rows are met. Rows with less than 20% of the limit in hand are
 reference_mismatch_supply (0.6%, one sample at 0.497%), trim_step (4%),
 supply_sensitivity_code_ends at tt and ss_cold (5 to 8%), split_temperature_drift at tt and
 ss_cold (7%), temperature_drift_code_ends (13 to 17%), split_trim_code127 at ss_cold (3.5%
-beyond the mark) and startup at ss_cold (19%).
+beyond the mark), model_trim_step at ff_hot (6%) and startup at ss_cold (19%).
+
+The run took 52 minutes against the aim of 30: the rows took 32 minutes and the planted
+faults 19. The model bench takes about 10 minutes a corner (three passes of 14
+opened-oscillator runs and six whole-oscillator runs), and its planted fault runs it again at
+every corner.
 
 The crossings of the ranges (`make crossings`, outside the sign-off) are recorded in
 doc/design_notes.rst. Two rows miss there and stand in `signoff/pending`: trim_step with
 fast devices and high passives (0.64%, the carry at code 64) and the delay shift with slow
-devices at -40 C.
+devices at -40 C. The trim law with smaller steps that would mend the first touches the
+divider, the trim resistor and the coarse ladder, and has not been tried, so that row has no
+recorded attempts yet.
 
 The comparator core measures 3987 um2 (signoff run of `signoff/hoiro_comparator.toml`, DRC
 and LVS clean, planted layout fault caught by LVS).
@@ -122,8 +164,10 @@ and LVS clean, planted layout fault caught by LVS).
 
 ## Running it
 
-You need the sky130A PDK under `$PDK_ROOT` (default /opt/pdk), ngspice, xschem, GNU make,
-Python 3 with numpy and pytest, and the `signoff` command. `signoff` is the project's
+You need the sky130A PDK under `$PDK_ROOT` (default /opt/pdk), ngspice, xschem, Magic, GNU
+make, Icarus Verilog, Verilator, OpenROAD-flow-scripts under `$FLOW_HOME` (default
+/opt/orfs/flow), Python 3 with the packages of `requirements.txt`, and the `signoff`
+command. `signoff` is the project's
 sign-off tool. Its last line is the verdict, and only `SIGNOFF PASS` means signed off;
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
@@ -145,6 +189,11 @@ Other targets:
 | `make layout` | draws the comparator from `layout/hoiro_comparator.tcl` into `build/layout/` |
 | `make signoff` | runs the whole sign-off, `signoff run signoff/hoiro.toml` |
 | `make crossings` | runs the shortest bench of each block at the crossings of the ranges (`benches/crossings.toml`), outside the sign-off |
+| `make logic` | runs the calibration engine's self-checking bench and its Icarus reset test |
+| `make logic-sweep` | runs the engine on 400 parts drawn over the trim law (fixed seed), about a minute |
+| `make flow` | takes the engine through the stock OpenROAD flow on sky130hd into `build/flow/` and times it at the slow and fast corners |
+| `make datasheet RUN_NAME="..."` | makes the datasheet's plots and table of electrical characteristics from a sign-off run (`RUN`, default `build/signoff/hoiro`) |
+| `make records` | runs the model bench at the three corners, then every code and the calibration over supply and temperature on the model, into `build/records/` |
 | `make clean` | removes `build/` |
 
 `make sim` refuses an unknown bench or corner, and every target stops with a clear message
@@ -153,5 +202,7 @@ when the PDK is missing. CI (`.ci/run`) installs what it needs, builds the netli
 
 ## Documents
 
+- `doc/datasheet.rst`: the datasheet, with its table of electrical characteristics and plots made by `make datasheet`
+- `doc/trim_procedure.rst`: the production trim procedure for a tester
 - `doc/design_notes.rst`: design failures met on the way, with cause and fix
 - `doc/design_review.rst`: the findings of the design review and what covers each
