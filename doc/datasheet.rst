@@ -59,8 +59,8 @@ Block diagram
    * - hoiro_v2i
      - five-transistor OTA and nfet follower with 3.2 pF compensation and its own bias leg
    * - hoiro_trimres
-     - 285 r fixed and seven binary-weighted segments, each bypassed by an nfet scaled with
-       its segment
+     - 285 r fixed and seven binary-weighted segments built from one res_high_po unit, each
+       bypassed by an nfet scaled with its segment
    * - hoiro_mirror
      - pfet low-voltage cascode mirror with swapped main devices and the output cascode
        steered to the running ramp
@@ -319,13 +319,10 @@ from a bench mirror (``signoff/hoiro_comparator.toml``, extracted). It moves 2.5
 over the corners. A smaller gain stage met it at 2.07 ns but failed the drift and supply rows
 at the code ends at ff_hot.
 
-Two rows also miss at crossings of the ranges that the sign-off corners do not hold (``make
-crossings``, 2026-12-23, extracted comparator). With ff devices and high passives at 1.98 V
-and 125 C the carry step from code 63 to code 64 is 0.640% against 0.6%. Fast switches
-against high resistors leave the switch resistance that the divider cancels at code 64 short
-of its design share. A trim law with smaller steps is the fix. It has not been made yet. The delay shift also misses
-with ss devices at -40 C, at 3.71 ns with ss devices and high passives (the ss_cold case) and
-at 2.63 ns with low passives.
+The delay shift also misses at crossings of the ranges that the sign-off corners do not hold
+(``make crossings``, 2026-12-24, extracted comparator), with ss devices at -40 C: 3.71 ns with
+high passives at 1.98 V (the ss_cold case) and 2.63 ns with low passives at 1.62 V. Every
+other row holds there, and the largest trim step at the crossings is 0.576%.
 
 The stretch goals of the temperature drift (1%) and of the period jitter (0.3 ns rms) are
 not met. They gate nothing.

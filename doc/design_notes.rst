@@ -686,7 +686,8 @@ so the law's step must fall to about 0.5% to hold this spread under 0.6%. A smal
 also narrows the range, and split_trim_code127 at ss_cold keeps only 3.5% beyond its mark at
 coarse code 0, the fastest setting (CI run of 39b178e), so the coarse ladder must move
 with the law. The change touches the divider, the trim resistor and the capacitors and
-was not made in this revision.
+was not made in this revision. The cause proved to lie in the trim resistor's segments
+instead (see Trim resistor of unit elements).
 
 Whole oscillator at ss_cold
 ---------------------------
@@ -798,6 +799,126 @@ so the flow's slow corner is ss at -40 C and 1.60 V, and its fast corner ff at -
 the asynchronous osc input, OpenSTA warned of a missing input delay and an unconstrained
 endpoint. The constraints now give osc an input delay of 0 and keep the bound of 5 ns to the
 synchronizer's first stage, which ignores clock latency.
+
+Trim resistor of unit elements
+------------------------------
+
+The carry at ff_rc_high was split by study decks of the reference path (the trim bench's
+sweep deck with a 0 V source in series with the trim resistor, 2026-12-24, on the netlists
+of the trim bench). The step from code 63 to 64 is the sum of the step of vi/vth and the
+step of 1/R, and the mirror adds nothing (under 0.0005%):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step from code 63 to 64, %
+     - tt
+     - ss_cold
+     - ff_rc_high
+   * - ramp current over vth
+     - 0.534
+     - 0.472
+     - 0.640
+   * - vi/vth (divider)
+     - 0.267
+     - 0.263
+     - 0.282
+   * - 1/R (trim resistor)
+     - 0.269
+     - 0.211
+     - 0.361
+   * - 1/R, code 62 to 63, for comparison
+     - 0.279
+     - 0.284
+     - 0.284
+
+The trim resistor carried the error. Its segments of 8 to 64 r were res_high_po of four
+lengths and those of 1 to 4 r res_generic_po. Each res_high_po length was set with its heads
+at tt, but the heads and the body move apart over process and temperature, so the short
+segments grow less than the long ones. At ff_rc_high the 64 r segment grew by 21.1% against
+tt, the 8 r segment by 18.4% and the res_generic_po segments by 23.5% (operating points of
+each segment alone). The 64 r segment then exceeded the sum of the six below it by 1.26 r,
+against 0.97 r at tt, and the same mismatch put the step from code 7 to 8 at 0.162% where
+its neighbours lie near 0.24%.
+
+Every segment is now built from one unit, res_high_po 2/4.03 um (16 r, 854 ohm at tt). The
+64 r and 32 r segments are four and two units in series, 16 r is one unit, and 8, 4, 2 and
+1 r are 2, 4, 8 and 16 units in parallel. The 285 r fixed part and the switches are
+unchanged. In the same study decks the largest step fell to 0.569, 0.571, 0.560 and 0.564%
+at tt, ss_cold, ff_hot and ff_rc_high, and the smallest rose to 0.537% or more. The
+largest steps now lie at the ends of the range, where the law itself puts them. The trim
+bench (``signoff sim``, 2026-12-24) gave a largest step of 0.5707% at tt and 0.5651% at
+ff_rc_high, where it had given 0.6398%. This was the first recorded attempt on the row, and
+it met it.
+
+``make crossings`` was run again with the unit trim resistor (extracted comparator,
+2026-12-24). Every row held except the delay shift at ss_cold_hv and ss_rc_low, which the
+trim resistor does not touch:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - ss_cold_hv
+     - ff_hot_lv
+     - ss_rc_low
+     - ff_rc_high
+   * - phase margin (loop), deg
+     - 60.1
+     - 61.8
+     - 62.6
+     - 62.9
+   * - gain margin (loop), dB
+     - 21.4
+     - 23.7
+     - 22.1
+     - 23.7
+   * - tail source-drain voltage (comparator_tail), V
+     - 0.496
+     - 0.452
+     - 0.177
+     - 0.775
+   * - tdA + tdB shift (comparator_delay), ns
+     - 3.71
+     - 1.74
+     - 2.63
+     - 2.42
+   * - first period (startup), us
+     - 3.48
+     - 2.03
+     - 2.44
+     - 1.54
+   * - first period after a supply ramp (powerup), us
+     - 2.02
+     - 1.04
+     - 0.70
+     - 1.54
+   * - coarse code picked (trim)
+     - 0
+     - 3
+     - 3
+     - 0
+   * - code 0 (trim), MHz
+     - 0.624
+     - 0.789
+     - 0.769
+     - 0.641
+   * - code 127 (trim), MHz
+     - 1.253
+     - 1.563
+     - 1.529
+     - 1.279
+   * - largest step (trim), %
+     - 0.576
+     - 0.557
+     - 0.569
+     - 0.565
+
+The first period at ff_rc_high fell from 3.11 to 1.54 us. The bench counts from the first
+period after which every period lies within 1% of the settled one. The first period now lies
+0.98% short of the settled one, where it lay just outside 1% before, so the figure lost one
+whole period. The earlier waveform was not kept, so the size of its first-period error is
+not known.
 
 Model against the transistors
 -----------------------------

@@ -374,3 +374,13 @@ only the specification and that plan and worked concrete cases through it.
        ff_hot at a fitted point. The delays are now taken at code 64 for each coarse code,
        with the change along the code from coarse 1, so the six block points are exact.
      - model bench, every corner
+   * - 40
+     - The trim resistor's segments were res_high_po of four lengths, each set with its heads
+       at tt, and res_generic_po below 8 r. Heads, body and the two materials move apart over
+       process and temperature, so the carry from code 63 to 64 reached 0.640% with ff
+       devices and high passives at 1.98 V and 125 C (make crossings).
+     - medium
+     - Every segment is built from one res_high_po unit of 16 r, in series above it and in
+       parallel below it, so the binary ratios hold at every corner. The largest step fell to
+       0.565% there (design notes, Trim resistor of unit elements).
+     - trim bench, every corner and every crossing

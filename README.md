@@ -36,7 +36,7 @@ and logic. The supply cancels in the tap ratio.
 | --- | --- |
 | hoiro_divider | res_high_po top and middle, two complementary binary-weighted res_generic_nd sections that slide the vi tap, pfet power-down header, MIM filter capacitors |
 | hoiro_v2i | five-transistor OTA (160/2 um pfet pair, 12/8 um nfet loads, 9.7 uA tail), nfet follower, 3.2 pF compensation, own bias leg |
-| hoiro_trimres | 285 r fixed plus seven binary-weighted segments, each bypassed by an nfet scaled with its segment |
+| hoiro_trimres | 285 r fixed plus seven binary-weighted segments built from one res_high_po unit of 16 r (in series above 16 r, in parallel below it), each bypassed by an nfet scaled with its segment |
 | hoiro_mirror | pfet low-voltage cascode mirror whose two main devices swap input and output roles with the phase, output cascode steered to the running ramp, series-resistor cascode bias |
 | hoiro_caps | two 6.6 pF cap_mim_m3_1 capacitors with nfet reset switches, and on each a 1 pF and a 2 pF unit that the coarse code switches in |
 | hoiro_comparator | input swap switches, 24/0.75 um pfet pair in its own well with 4/8 um nfet loads and a 450 kohm clamp, 0.5/1 um gain stage, inverters, output polarity swap; drawn in Magic (layout/) |
@@ -151,11 +151,11 @@ opened-oscillator runs and six whole-oscillator runs), and its planted fault run
 every corner.
 
 The crossings of the ranges (`make crossings`, outside the sign-off) are recorded in
-doc/design_notes.rst. Two rows miss there and stand in `signoff/pending`: trim_step with
-fast devices and high passives (0.64%, the carry at code 64) and the delay shift with slow
-devices at -40 C. The trim law with smaller steps that would mend the first touches the
-divider, the trim resistor and the coarse ladder, and has not been tried, so that row has no
-recorded attempts yet.
+doc/design_notes.rst. One row misses there and stands in `signoff/pending`, the delay shift
+with slow devices at -40 C (3.71 ns with high passives at 1.98 V, the ss_cold case, and
+2.63 ns with low passives at 1.62 V). The largest trim step at the crossings is 0.576%
+(`make crossings`, 2026-12-24). It was 0.640% with fast devices and high passives before
+the trim resistor was built from one unit.
 
 The comparator core measures 3987 um2 (signoff run of `signoff/hoiro_comparator.toml`, DRC
 and LVS clean, planted layout fault caught by LVS).
