@@ -841,19 +841,32 @@ each segment alone). The 64 r segment then exceeded the sum of the six below it 
 against 0.97 r at tt, and the same mismatch put the step from code 7 to 8 at 0.162% where
 its neighbours lie near 0.24%.
 
-Every segment is now built from one unit, res_high_po 2/4.03 um (16 r, 854 ohm at tt). The
-64 r and 32 r segments are four and two units in series, 16 r is one unit, and 8, 4, 2 and
-1 r are 2, 4, 8 and 16 units in parallel. The 285 r fixed part and the switches are
-unchanged. In the same study decks the largest step fell to 0.569, 0.571, 0.560 and 0.564%
-at tt, ss_cold, ff_hot and ff_rc_high, and the smallest rose to 0.537% or more. The
-largest steps now lie at the ends of the range, where the law itself puts them. The trim
-bench (``signoff sim``, 2026-12-24) gave a largest step of 0.5707% at tt and 0.5651% at
-ff_rc_high, where it had given 0.6398%. This was the first recorded attempt on the row, and
-it met it.
+Every segment is now built from one res_high_po unit. The first cut used a 16 r unit
+(2/4.03 um, 854 ohm at tt), with the 64 r and 32 r segments as four and two units in series
+and the segments below 16 r as 2 to 16 units in parallel. In the same study decks the
+largest step fell to 0.569, 0.571, 0.560 and 0.564% at tt, ss_cold, ff_hot and ff_rc_high,
+and the smallest rose to 0.537% or more. The trim bench gave a largest step of 0.5707% at
+tt and 0.5651% at ff_rc_high (``signoff sim``, 2026-12-24). But the heads take 23% of such
+a short unit and carry no coefficient, so the segments' coefficient fell from about 474 to
+394 ppm/K, and the drift null that the divider was set for moved. The drift at code 0 at
+ss_cold rose from 1.740 to 1.869% (drift_ends, ``signoff sim``, 2026-12-24), and the model's
+largest error over the range after a trim at 1.8 V and 27 C from 1.590 to 1.672% at tt
+(``make records``). The 32 r unit gives 1.621% there (see Records on the model).
 
-``make crossings`` was run again with the unit trim resistor (extracted comparator,
-2026-12-24). Every row held except the delay shift at ss_cold_hv and ss_rc_low, which the
-trim resistor does not touch:
+The unit is now 32 r (2/9.29 um, 1.71 kohm at tt), whose heads take about 12%. The 64 r
+segment is two units in series, 32 r one unit, and 16 down to 1 r are 2 to 32 units in
+parallel. The 285 r fixed part and the switches are unchanged. DC sweeps of the reference
+path at ss, high passives and 1.62 V at -40, 27 and 125 C (study decks) gave at code 0 a
+change of -1.863% at -40 C with the old segments, -1.994% with the 16 r unit and -1.912%
+with the 32 r unit. The largest step in the study decks is 0.569, 0.570, 0.561 and 0.566% at
+tt, ss_cold, ff_hot and ff_rc_high, again at the ends of the range, where the law itself
+puts it. The trim bench gave 0.5706% at tt and 0.5673% at ff_rc_high (``signoff sim``,
+2026-12-24), where the old segments gave 0.6398%. This was the first recorded attempt on
+the row, and it met it.
+
+``make crossings`` was run again with the 32 r unit (extracted comparator, 2026-12-24).
+Every row held except the delay shift at ss_cold_hv and ss_rc_low, which the trim resistor
+does not touch:
 
 .. list-table::
    :header-rows: 1
@@ -864,18 +877,18 @@ trim resistor does not touch:
      - ss_rc_low
      - ff_rc_high
    * - phase margin (loop), deg
-     - 60.1
-     - 61.8
-     - 62.6
-     - 62.9
+     - 59.7
+     - 61.5
+     - 62.4
+     - 62.4
    * - gain margin (loop), dB
-     - 21.4
-     - 23.7
-     - 22.1
-     - 23.7
+     - 21.2
+     - 23.6
+     - 22.0
+     - 23.5
    * - tail source-drain voltage (comparator_tail), V
      - 0.496
-     - 0.452
+     - 0.453
      - 0.177
      - 0.775
    * - tdA + tdB shift (comparator_delay), ns
@@ -886,23 +899,23 @@ trim resistor does not touch:
    * - first period (startup), us
      - 3.48
      - 2.03
-     - 2.44
-     - 1.54
+     - 2.43
+     - 3.11
    * - first period after a supply ramp (powerup), us
-     - 2.02
-     - 1.04
-     - 0.70
-     - 1.54
+     - 2.01
+     - 1.05
+     - 0.69
+     - 1.56
    * - coarse code picked (trim)
      - 0
      - 3
      - 3
      - 0
    * - code 0 (trim), MHz
-     - 0.624
-     - 0.789
-     - 0.769
-     - 0.641
+     - 0.625
+     - 0.788
+     - 0.770
+     - 0.640
    * - code 127 (trim), MHz
      - 1.253
      - 1.563
@@ -910,15 +923,14 @@ trim resistor does not touch:
      - 1.279
    * - largest step (trim), %
      - 0.576
-     - 0.557
-     - 0.569
-     - 0.565
+     - 0.558
+     - 0.567
+     - 0.567
 
-The first period at ff_rc_high fell from 3.11 to 1.54 us. The bench counts from the first
-period after which every period lies within 1% of the settled one. The first period now lies
-0.98% short of the settled one, where it lay just outside 1% before, so the figure lost one
-whole period. The earlier waveform was not kept, so the size of its first-period error is
-not known.
+The startup bench counts up to the end of the first period after which every period lies
+within 1% of the settled one. At ff_rc_high the first period lies just outside that band,
+so the figure holds two periods. With the 16 r unit the first period lay 0.98% short of the
+settled one and the same bench gave 1.54 us (``make crossings``, 2026-12-24).
 
 Model against the transistors
 -----------------------------
@@ -971,8 +983,8 @@ Records on the model
 
 ``make records`` runs the model bench at the three corners and then, on each corner's model,
 the engine at 40 points (1.62, 1.71, 1.8, 1.89, 1.98 V by -40, -15, 0, 27, 50, 85, 105,
-125 C), and a trim at 1.8 V and 27 C held over the same points. On the model runs of the
-table above (``python3 -m hoiro.records``, 2026-12-23) there was no miss:
+125 C), and a trim at 1.8 V and 27 C held over the same points. With the 32 r unit in
+the trim resistor (``make records``, 2026-12-24) there was no miss:
 
 .. list-table::
    :header-rows: 1
@@ -982,22 +994,23 @@ table above (``python3 -m hoiro.records``, 2026-12-23) there was no miss:
      - ss_cold
      - ff_hot
    * - largest error after the engine at each point, %
-     - 0.260
-     - 0.281
+     - 0.247
      - 0.264
+     - 0.273
    * - trimmed at 1.8 V and 27 C to coarse code, code
      - 1, 60
      - 0, 84
      - 3, 42
    * - largest error over the range of that trim, %
-     - 1.590
-     - 1.712
-     - 1.644
+     - 1.621
+     - 1.689
+     - 1.628
    * - at
      - 1.62 V, -40 C
      - 1.62 V, -40 C
      - 1.62 V, -40 C
 
-The transistor full-range row at tt gave 1.572% (CI run of 39b178e), against 1.590% on the
-model. ``make logic-sweep`` (400 parts drawn over the trim law, seed 7919, 2026-12-23) had
+With the earlier trim resistor the largest error over the range was 1.590, 1.712 and 1.644%
+(``make records``, 2026-12-23), and the transistor full-range row at tt gave 1.572% (CI run
+of 39b178e). ``make logic-sweep`` (400 parts drawn over the trim law, seed 7919, 2026-12-23) had
 no miss.

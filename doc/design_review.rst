@@ -380,7 +380,8 @@ only the specification and that plan and worked concrete cases through it.
        process and temperature, so the carry from code 63 to 64 reached 0.640% with ff
        devices and high passives at 1.98 V and 125 C (make crossings).
      - medium
-     - Every segment is built from one res_high_po unit of 16 r, in series above it and in
-       parallel below it, so the binary ratios hold at every corner. The largest step fell to
-       0.565% there (design notes, Trim resistor of unit elements).
+     - Every segment is built from one res_high_po unit of 32 r, two in series for 64 r and 2
+       to 32 in parallel below 32 r, so the binary ratios hold at every corner. A 16 r unit
+       also mended the steps but moved the drift null (design notes, Trim resistor of unit
+       elements). The largest step there fell to 0.567%.
      - trim bench, every corner and every crossing
