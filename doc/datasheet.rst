@@ -57,7 +57,7 @@ Block diagram
        res_generic_nd sections that slide the vi tap, a pfet power-down header and MIM filter
        capacitors
    * - hoiro_v2i
-     - five-transistor OTA and nfet follower with 3.2 pF compensation and its own bias leg
+     - five-transistor OTA and nfet follower with 4.2 pF compensation and its own bias leg
    * - hoiro_trimres
      - 285 r fixed and seven binary-weighted segments built from one res_high_po unit, each
        bypassed by an nfet scaled with its segment

@@ -932,6 +932,47 @@ within 1% of the settled one. At ff_rc_high the first period lies just outside t
 so the figure holds two periods. With the 16 r unit the first period lay 0.98% short of the
 settled one and the same bench gave 1.54 us (``make crossings``, 2026-12-24).
 
+Converter offset over supply
+----------------------------
+
+With the 32 r unit the CI run of 1f4cc37 missed reference_mismatch_supply: sample 7 of 30
+moved 0.506% from 1.8 to 1.62 V against 0.5% (shift 1.49%, drift 1.65%). The earlier trim
+resistor gave 0.497% on the same bench, so the row had had under 1% in hand. Sample 7 was
+run again as study decks with the mismatch kept in one block of the reference path at a
+time (2026-12-24). With the converter alone it gave 0.497%, and with the divider, the trim
+resistor or the mirror alone 0.297 to 0.307%, the matched figure. The converter's offset is
+a fixed voltage, while vi follows the supply, so its share of the ramp current changes with
+the supply. In this sample it takes about 1.4% of the current at 1.8 V.
+
+The offset of the 5T converter comes from the pair and from the loads, whose gm is 0.67 of
+the pair's. The loads went from 12/8 to 24/16 um, with the same W/L and gate voltage and
+four times the area. The study decks of sample 7 gave 0.460%. A 320/2 um pair with those
+loads gave 0.428%, but its gate capacitance on the follower's source cut the phase margin at
+ff_hot to 42.9 deg, so it was dropped. The larger loads alone left 46.6 deg at ff_hot, so
+the compensation went from 3.2 to 4.2 pF (46 um). The loop bench then gave 56.6, 62.2 and
+51.2 deg at tt, ss_cold and ff_hot, the startup bench 3.98 us at ss_cold, and an operating
+point at ff, 125 C and 1.62 V left the pair 0.247 V, as before (``signoff sim``,
+2026-12-24). The reference mismatch bench over 30 samples at tt (``signoff sim``,
+2026-12-24) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - 12/8 um loads, 3.2 pF (CI run of 1f4cc37)
+     - 24/16 um loads, 4.2 pF
+   * - reference_mismatch_shift, %
+     - 1.49
+     - 1.34
+   * - reference_mismatch_drift, %
+     - 1.65
+     - 1.64
+   * - reference_mismatch_supply, %
+     - 0.506
+     - 0.456
+
+This was the first recorded attempt on the row, and it met it.
+
 Model against the transistors
 -----------------------------
 

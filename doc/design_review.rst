@@ -258,13 +258,15 @@ below, the plan review's from row 26 on.
      - A 10 uA converter tail with 1 pF of compensation leaves 34 to 40 degrees of phase
        margin.
      - medium
-     - 3.2 pF of compensation. The loop bench gives at least 57 degrees at every corner,
-       codes 0 and 127, both phases.
+     - 3.2 pF of compensation, which gave at least 57 degrees at every corner, codes 0 and
+       127, both phases. With the 24/16 um loads of row 41 it is 4.2 pF, which gives
+       51.2 degrees at ff_hot (loop bench, signoff sim, 2026-12-24).
      - loop bench, every corner
    * - 30
      - Long narrow converter loads leave the pair without drain-source voltage at 125 C.
      - medium
-     - 12/8 um loads, which leave the pair at least 0.24 V at ss and ff, 125 C, 1.62 V.
+     - 12/8 um loads, which leave the pair at least 0.24 V at ss and ff, 125 C, 1.62 V. The
+       24/16 um loads of row 41 have the same W/L and leave 0.247 V at ff, 125 C, 1.62 V.
      - drift bench at ff_hot, loop bench
    * - 31
      - The planned current budget of 52 uA left out the mirror's second branch.
@@ -385,3 +387,12 @@ only the specification and that plan and worked concrete cases through it.
        also mended the steps but moved the drift null (design notes, Trim resistor of unit
        elements). The largest step there fell to 0.567%.
      - trim bench, every corner and every crossing
+   * - 41
+     - The converter's offset e is fixed while vi follows the supply, so its share e/vi of
+       the ramp current changes with the supply. With a 0.54 mV sigma one of 30 samples moved
+       the frequency 0.506% from 1.8 to 1.62 V (reference_mismatch_supply, CI run of
+       1f4cc37), about 0.2% of it from the converter.
+     - medium
+     - The loads went from 12/8 to 24/16 um, the same W/L and four times the area, with
+       4.2 pF of compensation for the slower d1 pole. The same sample gave 0.456%.
+     - reference mismatch bench, 30 samples at tt; loop bench, every corner

@@ -116,15 +116,15 @@ C {lab_pin.sym} -40 -180 0 0 {name=l13 sig_type=std_logic lab=vi}
 C {lab_pin.sym} 360 -180 0 0 {name=l14 sig_type=std_logic lab=sense}
 T {160/2 um, weak inversion near 5 uA, gm/I 17 /V} -140 -120 0 0 0.2 0.2 {}
 T {sense is joined to rs at the trim resistor} 300 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=Mld1 L=8 W=12 nf=1 mult=1 ad=3.48 pd=24.58 as=3.48 ps=24.58 nrd=0.0241667 nrs=0.0241667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 400 260 0 0 {name=Mld2 L=8 W=12 nf=1 mult=1 ad=3.48 pd=24.58 as=3.48 ps=24.58 nrd=0.0241667 nrs=0.0241667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=Mld1 L=16 W=24 nf=1 mult=1 ad=6.96 pd=48.58 as=6.96 ps=48.58 nrd=0.0120833 nrs=0.0120833 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 260 0 0 {name=Mld2 L=16 W=24 nf=1 mult=1 ad=6.96 pd=48.58 as=6.96 ps=48.58 nrd=0.0120833 nrs=0.0120833 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 160 0 0 {name=l15 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 40 260 2 0 {name=l16 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 440 260 2 0 {name=l17 sig_type=std_logic lab=vss}
-T {12/8 um: gm 0.67 of the pair's, vgs leaves 0.24 V on the pair at 125 C} -160 320 0 0 0.2 0.2 {}
+T {24/16 um: the W/L and gm of 12/8 um, 0.67 of the pair's; four times the area halves their offset, which vi does not scale with over supply} -160 320 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 60 3 0 {name=l18 sig_type=std_logic lab=gate}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 200 0 0 {name=Ccc model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
-T {3.2 pF on the follower gate, 60 deg or more at every corner} 480 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 200 0 0 {name=Ccc model=cap_mim_m3_1 W=46 L=46 MF=1 spiceprefix=X}
+T {4.2 pF on the follower gate against the slower d1 pole, 51 deg or more at every corner} 480 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 200 0 0 {name=Mgpd L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 680 200 0 0 {name=l19 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 760 200 2 0 {name=l20 sig_type=std_logic lab=vss}

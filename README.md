@@ -35,7 +35,7 @@ and logic. The supply cancels in the tap ratio.
 | Leaf | Contents |
 | --- | --- |
 | hoiro_divider | res_high_po top and middle, two complementary binary-weighted res_generic_nd sections that slide the vi tap, pfet power-down header, MIM filter capacitors |
-| hoiro_v2i | five-transistor OTA (160/2 um pfet pair, 12/8 um nfet loads, 9.7 uA tail), nfet follower, 3.2 pF compensation, own bias leg |
+| hoiro_v2i | five-transistor OTA (160/2 um pfet pair, 24/16 um nfet loads, 9.7 uA tail), nfet follower, 4.2 pF compensation, own bias leg |
 | hoiro_trimres | 285 r fixed plus seven binary-weighted segments built from one res_high_po unit of 32 r (two in series for 64 r, 2 to 32 in parallel below 32 r), each bypassed by an nfet scaled with its segment |
 | hoiro_mirror | pfet low-voltage cascode mirror whose two main devices swap input and output roles with the phase, output cascode steered to the running ramp, series-resistor cascode bias |
 | hoiro_caps | two 6.6 pF cap_mim_m3_1 capacitors with nfet reset switches, and on each a 1 pF and a 2 pF unit that the coarse code switches in |
