@@ -971,7 +971,8 @@ point at ff, 125 C and 1.62 V left the pair 0.247 V, as before (``signoff sim``,
      - 0.506
      - 0.456
 
-This was the first recorded attempt on the row, and it met it.
+The CI run of 034df09 gave the same three figures. This was the first recorded attempt on
+the row, and it met it.
 
 Model against the transistors
 -----------------------------
@@ -1018,6 +1019,45 @@ passes and the delays exact at the block points) gave:
 The engine picked on the model the same coarse codes as the transistor trim search, and at
 ss_cold and ff_hot the same codes. At tt it picked code 60 (1.0024 MHz), where the trim
 search on the transistors picked 59 (0.9971 MHz); code 60 is the nearer of the two on both.
+
+The table above predates the unit trim resistor and the larger converter loads. With both,
+the model bench in the CI run of 034df09 (2026-12-24) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - coarse code and code of the engine on the model
+     - 1, 60
+     - 0, 87
+     - 3, 44
+   * - engine's end on the model, % from 1 MHz (calibration)
+     - 0.203
+     - 0.081
+     - 0.098
+   * - transistors at the engine's code, % from 1 MHz
+     - 0.232
+     - 0.104
+     - 0.108
+   * - agreement at the engine's code, % (model_agreement)
+     - 0.029
+     - 0.023
+     - 0.010
+   * - agreement at codes 0, 64 and 127, %
+     - 0.001, 0.026, 0.013
+     - 0.032, 0.004, 0.056
+     - 0.073, 0.018, 0.046
+   * - agreement at the engine's code at the far temperature, %
+     - 0.023 (125 C)
+     - 0.081 (125 C)
+     - 0.277 (-40 C)
+   * - model's largest step between codes, % (model_trim_step)
+     - 0.559
+     - 0.557
+     - 0.555
 
 Records on the model
 --------------------

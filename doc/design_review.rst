@@ -346,7 +346,7 @@ only the specification and that plan and worked concrete cases through it.
      - medium
      - None in the model bench: the trim row's DC sweep of the reference path covers every
        code on the transistors, with the carry at 63 to 64 as a whole-oscillator run, and
-       its largest step at the corners is 0.577%. The model's own step row is printed from
+       its largest step at the corners is 0.572% (CI run of 034df09). The model's own step row is printed from
        its sweep of every code.
      - trim bench, every corner; model_trim_step
    * - 37

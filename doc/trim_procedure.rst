@@ -13,7 +13,7 @@ Conditions
 
 Trim at 1.8 V and 27 C. The full-range accuracy of the datasheet assumes a part trimmed
 there. Near 27 C the frequency moves by about 0.01% per degree, and near 1.8 V by about
-0.014% per 10 mV (drift and supply benches at tt, CI run of 2ab6d61, transistors with the
+0.014% per 10 mV (drift and supply benches at tt, CI run of 034df09, transistors with the
 extracted comparator). Hold the supply within 10 mV and the temperature within 3 C, which
 keeps the error from the conditions below about 0.05%.
 

@@ -83,47 +83,46 @@ oscillator on transistors.
 
 ## Results
 
-The table holds the figures of the CI run of 2ab6d61 (`.ci/run` on a clean clone with an
-empty HOME, 2026-12-24, 52 minutes on 8 cores, verdict SIGNOFF OPEN for both
-configurations). Every transistor figure equals that of the CI run of 39b178e, the last run
-before the model and the engine were added. Every bench that holds
-the comparator ran its extracted netlist (wiring capacitance from Magic). The other leaves
-ran as schematics with estimated wire loads, and the inter-block wiring of the top level is
-not drawn, so its loads in `spice/hoiro.spice` stay estimates. The jitter figure is an
-estimate from .noise runs. The trim rows run at the coarse code that the production
-procedure picks at each corner (1, 0 and 3 at tt, ss_cold and ff_hot).
+The table holds the figures of the CI run of 034df09 (`.ci/run` on a clean clone with an
+empty HOME, 2026-12-24, 62 minutes on 8 cores, verdict SIGNOFF OPEN for both
+configurations). Every bench that holds the comparator ran its extracted netlist (wiring
+capacitance from Magic). The other leaves ran as schematics with estimated wire loads, and
+the inter-block wiring of the top level is not drawn, so its loads in `spice/hoiro.spice`
+stay estimates. The jitter figure is an estimate from .noise runs. The trim rows run at the
+coarse code that the production procedure picks at each corner (1, 0 and 3 at tt, ss_cold
+and ff_hot).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
-| trim_code0 | at most 0.95 MHz | 0.7231 | 0.6229 | 0.7888 |
-| trim_code127 | at least 1.05 MHz | 1.4438 | 1.2431 | 1.5679 |
-| trim_step | at most 0.6 % | 0.5711 | 0.5767 | 0.5737 |
-| temperature_drift | at most 2 % | 1.500 | 1.555 | 1.359 |
-| supply_sensitivity | at most 0.5 % | 0.298 | 0.311 | 0.257 |
-| comparator_mismatch (30 samples) | at most 0.1 % | 0.0508 | | |
-| period_jitter (estimate) | at most 1 ns rms | 0.576 | 0.752 | 0.724 |
-| startup (coarse code 0, code 0) | at most 5 us | 2.713 | 4.031 | 1.848 |
+| trim_code0 | at most 0.95 MHz | 0.7230 | 0.6230 | 0.7890 |
+| trim_code127 | at least 1.05 MHz | 1.4440 | 1.2432 | 1.5679 |
+| trim_step | at most 0.6 % | 0.5706 | 0.5720 | 0.5625 |
+| temperature_drift | at most 2 % | 1.531 | 1.588 | 1.393 |
+| supply_sensitivity | at most 0.5 % | 0.293 | 0.312 | 0.256 |
+| comparator_mismatch (30 samples) | at most 0.1 % | 0.0328 | | |
+| period_jitter (estimate) | at most 1 ns rms | 0.573 | 0.742 | 0.725 |
+| startup (coarse code 0, code 0) | at most 5 us | 2.618 | 3.980 | 1.752 |
 | supply_current | at most 80 uA | 52.2 | | |
-| trimmed_accuracy | at most 0.5 % | 0.244 | 0.115 | 0.084 |
-| full_range_accuracy | at most 2.5 % | 1.572 | | |
-| loop_phase_margin | at least 45 deg | 62.2 | 67.3 | 56.8 |
-| loop_gain_margin | at least 10 dB | 22.6 | 23.5 | 22.5 |
-| supply_sensitivity_code_ends | at most 0.5 % | 0.460 | 0.474 | 0.230 |
-| temperature_drift_code_ends | at most 2 % | 1.699 | 1.740 | 1.657 |
-| comparator_delay_shift (pending) | at most 2.5 ns | 2.49 | 3.71 | 1.74 |
+| trimmed_accuracy | at most 0.5 % | 0.232 | 0.104 | 0.108 |
+| full_range_accuracy | at most 2.5 % | 1.632 | | |
+| loop_phase_margin | at least 45 deg | 56.6 | 62.2 | 51.2 |
+| loop_gain_margin | at least 10 dB | 26.3 | 33.4 | 25.3 |
+| supply_sensitivity_code_ends | at most 0.5 % | 0.457 | 0.462 | 0.234 |
+| temperature_drift_code_ends | at most 2 % | 1.741 | 1.785 | 1.698 |
+| comparator_delay_shift (pending) | at most 2.5 ns | 2.49 | 3.71 | 1.71 |
 | comparator_tail_margin | at least 0.15 V | 0.451 | 0.204 | 0.733 |
-| powerup_start | at most 5 us | 1.631 | 1.661 | 1.241 |
-| split_trim_code0 | at most 0.95 MHz | 0.7873 | 0.5462 | 0.8798 |
-| split_trim_code127 | at least 1.05 MHz | 1.2451 | 1.0871 | 1.7492 |
-| split_temperature_drift | at most 2 % | 1.866 | 1.862 | 1.347 |
-| split_supply_sensitivity | at most 0.5 % | 0.352 | 0.293 | 0.276 |
-| reference_mismatch_shift (30 samples) | at most 4 % | 1.293 | | |
-| reference_mismatch_drift (30 samples) | at most 2 % | 1.584 | | |
-| reference_mismatch_supply (30 samples) | at most 0.5 % | 0.497 | | |
+| powerup_start | at most 5 us | 1.603 | 2.108 | 0.999 |
+| split_trim_code0 | at most 0.95 MHz | 0.7876 | 0.5462 | 0.8801 |
+| split_trim_code127 | at least 1.05 MHz | 1.2452 | 1.0871 | 1.7490 |
+| split_temperature_drift | at most 2 % | 1.893 | 1.892 | 1.340 |
+| split_supply_sensitivity | at most 0.5 % | 0.346 | 0.296 | 0.279 |
+| reference_mismatch_shift (30 samples) | at most 4 % | 1.338 | | |
+| reference_mismatch_drift (30 samples) | at most 2 % | 1.640 | | |
+| reference_mismatch_supply (30 samples) | at most 0.5 % | 0.456 | | |
 | comparator_alone_delay_shift (pending) | at most 2.5 ns | 2.57 to 2.69 over the corners, 2.69 at ss_cold | | |
-| model_agreement (model against transistors at the engine's code) | at most 0.5 % | 0.0027 | 0.0239 | 0.0129 |
-| calibration (engine on the model, error from 1 MHz) | at most 0.5 % | 0.2416 | 0.0907 | 0.0969 |
-| model_trim_step (model) | at most 0.6 % | 0.5572 | 0.5601 | 0.5629 |
+| model_agreement (model against transistors at the engine's code) | at most 0.5 % | 0.0293 | 0.0231 | 0.0096 |
+| calibration (engine on the model, error from 1 MHz) | at most 0.5 % | 0.2029 | 0.0812 | 0.0981 |
+| model_trim_step (model) | at most 0.6 % | 0.5586 | 0.5569 | 0.5547 |
 | logic_bench (failed cases of 13) | at most 0 | 0 | | |
 | logic_reset (unknown output bits) | at most 0 | 0 | | |
 | flow_setup_slack (slow and fast corners, 5% derate) | at least 0 ns | 4.088 | | |
@@ -133,20 +132,21 @@ procedure picks at each corner (1, 0 and 3 at tt, ss_cold and ff_hot).
 All four planted faults of `signoff/hoiro.toml` (three in circuits, one of which moves the
 model's step row, and one in the engine's RTL) and the planted layout fault were caught. The
 engine picked on the model coarse codes 1, 0 and 3 and codes 60, 87 and 44, and the
-transistors at those codes lie 0.244, 0.115 and 0.084% from 1 MHz. The engine routes on
+transistors at those codes lie 0.232, 0.104 and 0.108% from 1 MHz. The engine routes on
 33168 um2 of die with 1878 cells before fill.
 
-The stretch rows missed (drift 1.55% against 1%, jitter 0.75 ns against 0.3 ns). The two
+The stretch rows missed (drift 1.59% against 1%, jitter 0.74 ns against 0.3 ns). The two
 delay-shift rows stand in `signoff/pending` after three recorded attempts each
 (doc/design_notes.rst). Every part of the specification is built. The delay shift is a
-budget for the supply rows, and those rows are met. Rows with less than 20% of the limit in hand are
-reference_mismatch_supply (0.6%, one sample at 0.497%), trim_step (4%),
-supply_sensitivity_code_ends at tt and ss_cold (5 to 8%), split_temperature_drift at tt and
-ss_cold (7%), temperature_drift_code_ends (13 to 17%), split_trim_code127 at ss_cold (3.5%
-beyond the mark), model_trim_step at ff_hot (6%) and startup at ss_cold (19%).
+budget for the supply rows, and those rows are met. Rows with less than 20% of the limit in
+hand are trim_step (4.7%), split_temperature_drift at tt and ss_cold (5%),
+supply_sensitivity_code_ends at tt and ss_cold (8%), reference_mismatch_supply (9%),
+temperature_drift_code_ends (11 to 15%), loop_phase_margin at ff_hot (14%), model_trim_step
+(7%) and reference_mismatch_drift (18%). split_trim_code127 at ss_cold lies 3.5% beyond its
+mark.
 
-The run took 52 minutes against the aim of 30: the rows took 32 minutes and the planted
-faults 19. The model bench takes about 10 minutes a corner (three passes of 14
+The run took 62 minutes against the aim of 30: the rows took 35 minutes and the planted
+faults 26. The model bench takes about 10 minutes a corner (three passes of 14
 opened-oscillator runs and six whole-oscillator runs), and its planted fault runs it again at
 every corner.
 
