@@ -321,7 +321,7 @@ at the code ends at ff_hot.
 
 The delay shift also misses at crossings of the ranges that the sign-off corners do not hold
 (``make crossings``, 2026-12-24, extracted comparator), with ss devices at -40 C: 3.71 ns with
-high passives at 1.98 V (the ss_cold case) and 2.63 ns with low passives at 1.62 V. Every
+high passives at 1.98 V (the ss_cold case) and 2.62 ns with low passives at 1.62 V. Every
 other row holds there, and the largest trim step at the crossings is 0.576%.
 
 The stretch goals of the temperature drift (1%) and of the period jitter (0.3 ns rms) are

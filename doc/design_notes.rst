@@ -851,7 +851,8 @@ a short unit and carry no coefficient, so the segments' coefficient fell from ab
 394 ppm/K, and the drift null that the divider was set for moved. The drift at code 0 at
 ss_cold rose from 1.740 to 1.869% (drift_ends, ``signoff sim``, 2026-12-24), and the model's
 largest error over the range after a trim at 1.8 V and 27 C from 1.590 to 1.672% at tt
-(``make records``). The 32 r unit gives 1.621% there (see Records on the model).
+(``make records``). The 32 r unit gave 1.621% there with the earlier converter loads, and
+1.650% with the final design (see Records on the model).
 
 The unit is now 32 r (2/9.29 um, 1.71 kohm at tt), whose heads take about 12%. The 64 r
 segment is two units in series, 32 r one unit, and 16 down to 1 r are 2 to 32 units in
@@ -864,9 +865,9 @@ puts it. The trim bench gave 0.5706% at tt and 0.5673% at ff_rc_high (``signoff 
 2026-12-24), where the old segments gave 0.6398%. This was the first recorded attempt on
 the row, and it met it.
 
-``make crossings`` was run again with the 32 r unit (extracted comparator, 2026-12-24).
-Every row held except the delay shift at ss_cold_hv and ss_rc_low, which the trim resistor
-does not touch:
+``make crossings`` was run again on the final design, the 32 r unit with the 24/16 um
+converter loads (extracted comparator, 2026-12-24). Every row held except the delay shift at
+ss_cold_hv and ss_rc_low, which neither change touches:
 
 .. list-table::
    :header-rows: 1
@@ -877,15 +878,15 @@ does not touch:
      - ss_rc_low
      - ff_rc_high
    * - phase margin (loop), deg
-     - 59.7
-     - 61.5
-     - 62.4
-     - 62.4
+     - 54.8
+     - 56.3
+     - 57.1
+     - 57.4
    * - gain margin (loop), dB
-     - 21.2
-     - 23.6
-     - 22.0
-     - 23.5
+     - 26.5
+     - 26.0
+     - 32.9
+     - 26.4
    * - tail source-drain voltage (comparator_tail), V
      - 0.496
      - 0.453
@@ -893,19 +894,19 @@ does not touch:
      - 0.775
    * - tdA + tdB shift (comparator_delay), ns
      - 3.71
-     - 1.74
-     - 2.63
-     - 2.42
-   * - first period (startup), us
-     - 3.48
-     - 2.03
+     - 1.71
+     - 2.62
      - 2.43
-     - 3.11
+   * - first period (startup), us
+     - 3.45
+     - 1.88
+     - 2.36
+     - 3.01
    * - first period after a supply ramp (powerup), us
-     - 2.01
-     - 1.05
-     - 0.69
-     - 1.56
+     - 1.84
+     - 0.85
+     - 1.23
+     - 1.97
    * - coarse code picked (trim)
      - 0
      - 3
@@ -918,7 +919,7 @@ does not touch:
      - 0.640
    * - code 127 (trim), MHz
      - 1.253
-     - 1.563
+     - 1.562
      - 1.529
      - 1.279
    * - largest step (trim), %
@@ -929,8 +930,9 @@ does not touch:
 
 The startup bench counts up to the end of the first period after which every period lies
 within 1% of the settled one. At ff_rc_high the first period lies just outside that band,
-so the figure holds two periods. With the 16 r unit the first period lay 0.98% short of the
-settled one and the same bench gave 1.54 us (``make crossings``, 2026-12-24).
+so the figure holds two periods. With the 16 r unit and the earlier converter loads the
+first period lay 0.98% short of the settled one and the same bench gave 1.54 us (``make
+crossings``, 2026-12-24).
 
 Converter offset over supply
 ----------------------------
@@ -1065,7 +1067,8 @@ Records on the model
 ``make records`` runs the model bench at the three corners and then, on each corner's model,
 the engine at 40 points (1.62, 1.71, 1.8, 1.89, 1.98 V by -40, -15, 0, 27, 50, 85, 105,
 125 C), and a trim at 1.8 V and 27 C held over the same points. With the 32 r unit in
-the trim resistor (``make records``, 2026-12-24) there was no miss:
+the trim resistor and the 24/16 um converter loads (``make records``, 2026-12-24) there was
+no miss:
 
 .. list-table::
    :header-rows: 1
@@ -1075,17 +1078,17 @@ the trim resistor (``make records``, 2026-12-24) there was no miss:
      - ss_cold
      - ff_hot
    * - largest error after the engine at each point, %
-     - 0.247
-     - 0.264
-     - 0.273
+     - 0.260
+     - 0.261
+     - 0.263
    * - trimmed at 1.8 V and 27 C to coarse code, code
      - 1, 60
      - 0, 84
      - 3, 42
    * - largest error over the range of that trim, %
-     - 1.621
-     - 1.689
-     - 1.628
+     - 1.650
+     - 1.693
+     - 1.626
    * - at
      - 1.62 V, -40 C
      - 1.62 V, -40 C
@@ -1093,5 +1096,6 @@ the trim resistor (``make records``, 2026-12-24) there was no miss:
 
 With the earlier trim resistor the largest error over the range was 1.590, 1.712 and 1.644%
 (``make records``, 2026-12-23), and the transistor full-range row at tt gave 1.572% (CI run
-of 39b178e). ``make logic-sweep`` (400 parts drawn over the trim law, seed 7919, 2026-12-23) had
+of 39b178e). With the final design that row gives 1.632% (CI run of 034df09). ``make
+logic-sweep`` (400 parts drawn over the trim law, seed 7919, 2026-12-23) had
 no miss.

@@ -153,7 +153,7 @@ every corner.
 The crossings of the ranges (`make crossings`, outside the sign-off) are recorded in
 doc/design_notes.rst. One row misses there and stands in `signoff/pending`, the delay shift
 with slow devices at -40 C (3.71 ns with high passives at 1.98 V, the ss_cold case, and
-2.63 ns with low passives at 1.62 V). The largest trim step at the crossings is 0.576%
+2.62 ns with low passives at 1.62 V). The largest trim step at the crossings is 0.576%
 (`make crossings`, 2026-12-24). It was 0.640% with fast devices and high passives before
 the trim resistor was built from one unit.
 
