@@ -976,6 +976,20 @@ point at ff, 125 C and 1.62 V left the pair 0.247 V, as before (``signoff sim``,
 The CI run of 034df09 gave the same three figures. This was the first recorded attempt on
 the row, and it met it.
 
+Whole oscillator at ss_cold, final design
+-----------------------------------------
+
+The startup deck of the CI run of 034df09 at ss_cold was run again as a study deck at code
+64 and coarse code 1 for 8 us, saving the ramps, vth, cmp, ready, pol, both resets, rs and vi
+(2026-12-24). The half periods settle at 637.7 and 657.8 ns, the ramps peak at 0.2600 and
+0.2554 V against vth of 0.2517 and 0.2499 V, and every toggle has one cmp pulse and one
+blanking interval, as in the earlier run (see Whole oscillator at ss_cold). The first half
+period lasts 1296 ns. The converter does not start cleanly: vi overshoots to 107 mV at
+0.3 us, rs then falls to 0.5 mV at 0.6 us while vi sits near 73 mV, so the follower is off
+and no ramp current flows, and rs overshoots to 103 mV at 1.2 us before it settles at
+71.7 mV by 2 us. The startup row holds (3.98 us against 5 us), but the converter's start-up
+path was not studied further and is not mended.
+
 Model against the transistors
 -----------------------------
 
