@@ -3,7 +3,7 @@
 
 .control
 alter vcode dc = 64
-tran 1n 8u
+tran 5n 8u
 wrdata osc_current.txt v(clk) v(xdut.rst1) v(xdut.rst2) i(vdd)
 .endc
 

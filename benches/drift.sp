@@ -5,7 +5,7 @@
 alter vcode dc = 64
 foreach celsius -40 27 125
   option temp = $celsius
-  tran 1n 8u
+  tran 5n 8u
   wrdata osc_t{$celsius}.txt v(clk) v(xdut.rst1) v(xdut.rst2)
 end
 .endc

@@ -54,6 +54,10 @@ module hoiro_model_tb;
         measure(frequency);
         $display("model coarse %0d code %0d frequency_hz %.6f", setting, code, frequency);
       end
+    if ($test$plusargs("codes_only")) begin
+      $display("bench done");
+      $finish;
+    end
 
     // Calibrate
     calibrating = 1'b1;

@@ -4,7 +4,7 @@
 .control
 alter vcode dc = 0
 alter vcoarse dc = 0
-tran 1n 10u
+tran 5n 10u
 wrdata osc_start.txt v(clk) v(xdut.rst1) v(xdut.rst2)
 .endc
 

@@ -7,7 +7,7 @@ foreach setting 0 127
   foreach supply 162 180 198
     let volts = $supply / 100
     alter vdd dc = $&volts
-    tran 1n 10u
+    tran 5n 10u
     wrdata osc_c{$setting}_v{$supply}.txt v(clk) v(xdut.rst1) v(xdut.rst2)
   end
 end

@@ -145,3 +145,49 @@ def test_mismatch_fails_on_a_garbled_netlist(sample, monkeypatch, tmp_path, caps
     assert mismatch.main() == 1
     captured = capsys.readouterr()
     assert "has no .ends" in captured.err and not figures(captured.out)
+
+
+def test_worst_percent_in_both_orders():
+    assert mismatch.worst_percent([1.01, 0.98], 1.0) == pytest.approx(2.0)
+    assert mismatch.worst_percent([0.98, 1.01], 1.0) == pytest.approx(2.0)
+    assert mismatch.worst_percent([1.03, 0.99], 1.0) == pytest.approx(3.0)
+    with pytest.raises(MeasureError):
+        mismatch.worst_percent([], 1.0)
+    with pytest.raises(MeasureError):
+        mismatch.worst_percent([1.0], 0.0)
+
+
+@pytest.mark.parametrize("supply, temperature", [(0.02, 1e-4), (-0.02, -1e-4)])
+def test_mismatch_prints_the_reference_figures(sample, monkeypatch, capsys, supply, temperature):
+    monkeypatch.setenv("STANDIN_OFFSET", "0.012")
+    monkeypatch.setenv("STANDIN_SKEW", "5e-9")
+    monkeypatch.setenv("STANDIN_SUPPLY", str(supply))
+    monkeypatch.setenv("STANDIN_TEMPERATURE", str(temperature))
+    assert mismatch.main() == 0
+    found = figures(capsys.readouterr().out)
+    matched = 384 / 383
+    assert found["f_matched_mhz"] == pytest.approx(matched, abs=2e-6)
+    assert found["f_reference_mhz"] == pytest.approx(matched * 1.012, abs=2e-6)
+    assert found["shift_pct"] == pytest.approx(1.2, abs=1e-3)
+    assert found["drift_pct"] == pytest.approx(98 * abs(temperature) * 100, abs=1e-3)
+    assert found["supply_pct"] == pytest.approx(0.18 * abs(supply) * 100, abs=1e-3)
+    assert found["f_reference_m40c_mhz"] == pytest.approx(matched * 1.012 * (1 - 67 * temperature), abs=2e-6)
+    assert found["f_reference_1v98_mhz"] == pytest.approx(matched * 1.012 * (1 + 0.18 * supply), abs=2e-6)
+    assert (sample / "cells_reference_mismatch.spice").read_text().count(MATCHED) == 3
+
+
+def test_mismatch_fails_when_the_reference_copy_is_matched(sample, monkeypatch, capsys):
+    monkeypatch.setenv("STANDIN_SKEW", "5e-9")
+    monkeypatch.setattr(mismatch, "REFERENCE", ())
+    assert mismatch.main() == 1
+    captured = capsys.readouterr()
+    assert "reference mismatch did not act" in captured.err and not figures(captured.out)
+
+
+def test_mismatch_fails_when_a_run_fails(sample, monkeypatch, capsys):
+    monkeypatch.setenv("STANDIN_OFFSET", "0.012")
+    monkeypatch.setenv("STANDIN_SKEW", "5e-9")
+    monkeypatch.setenv("STANDIN_FAIL_TEMP", "125")
+    assert mismatch.main() == 1
+    captured = capsys.readouterr()
+    assert "exited with 1" in captured.err and not figures(captured.out)

@@ -147,7 +147,7 @@ def test_trimmed_prints_the_nearest_code(bench, monkeypatch, capsys):
 
 def test_trimmed_fails_without_a_figure(bench, monkeypatch, capsys):
     monkeypatch.setenv("STANDIN_F0", str(1e6 / law(70) * 1e6))
-    monkeypatch.setenv("STANDIN_FAIL_CODE", "72")
+    monkeypatch.setenv("STANDIN_FAIL_CODE", "69")
     assert trimmed.main() == 1
     captured = capsys.readouterr()
     assert not figures(captured.out)

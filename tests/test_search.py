@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from hoiro.search import SearchError, error_percent, largest_error, pick_coarse, successive_approximation
+from hoiro.search import SearchError, error_percent, largest_error, pick_coarse, predict, walk
 
 F0 = 0.7e6
 CODES = np.arange(128)
@@ -28,43 +28,49 @@ def nearest(target):
     return int(np.argmin(np.abs(standin(CODES) - target)))
 
 
-def test_exact_code_is_found():
+STARTS = (0, 64, 127)
+
+
+def test_exact_code_is_found_from_a_good_guess():
     measure, calls = counted(standin)
-    code, frequency, tried = successive_approximation(measure, standin(77))
+    code, frequency, tried = walk(measure, 76, standin(77))
     assert code == 77
     assert frequency == standin(77)
-    assert calls[0] == 64
+    assert calls[0] == 76
     assert [code for code, _ in tried] == calls
-    assert len(calls) == len(set(calls)) <= 8
+    assert len(calls) == len(set(calls)) <= 3
 
 
-@pytest.mark.parametrize("target", np.linspace(standin(0), standin(127), 301))
-def test_every_target_gives_the_nearest_code(target):
-    assert successive_approximation(standin, target).code == nearest(target)
+@pytest.mark.parametrize("start", STARTS)
+@pytest.mark.parametrize("target", np.linspace(standin(0), standin(127), 101))
+def test_every_target_gives_the_nearest_code_from_any_start(target, start):
+    assert walk(standin, start, target).code == nearest(target)
 
 
 @pytest.mark.parametrize("code", [1, 2, 4, 8, 16, 32, 63, 64, 65, 126])
 def test_single_bits_and_carries(code):
-    assert successive_approximation(standin, standin(code)).code == code
+    assert walk(standin, 64, standin(code)).code == code
+    assert walk(standin, code, standin(code)).code == code
 
 
 def test_targets_just_below_and_above_a_step():
     step = standin(51)
-    assert successive_approximation(standin, step * (1 - 1e-9)).code == 51
-    assert successive_approximation(standin, step * (1 + 1e-9)).code == 51
+    assert walk(standin, 64, step * (1 - 1e-9)).code == 51
+    assert walk(standin, 40, step * (1 + 1e-9)).code == 51
     middle = (standin(50) + standin(51)) / 2
-    assert successive_approximation(standin, middle * (1 - 1e-9)).code == 50
-    assert successive_approximation(standin, middle * (1 + 1e-9)).code == 51
+    assert walk(standin, 64, middle * (1 - 1e-9)).code == 50
+    assert walk(standin, 40, middle * (1 + 1e-9)).code == 51
 
 
+@pytest.mark.parametrize("start", (30, 50))
 @pytest.mark.parametrize("lower, upper, chosen", [(0.998e6, 1.004e6, 40), (0.996e6, 1.002e6, 41)])
-def test_nearer_of_the_bracketing_codes_in_both_orders(lower, upper, chosen):
+def test_nearer_of_the_bracketing_codes_in_both_orders(lower, upper, chosen, start):
     def law(code):
         if code <= 40:
             return lower - (40 - code) * 1e3
         return upper + (code - 41) * 1e3
 
-    found = successive_approximation(law, 1e6)
+    found = walk(law, start, 1e6)
     assert found.code == chosen
     assert found.frequency == (lower if chosen == 40 else upper)
     assert {40, 41} <= {code for code, _ in found.tried}
@@ -72,30 +78,37 @@ def test_nearer_of_the_bracketing_codes_in_both_orders(lower, upper, chosen):
 
 def test_falling_frequency_is_refused():
     with pytest.raises(SearchError, match="does not rise"):
-        successive_approximation(lambda code: standin(127 - code), standin(30))
+        walk(lambda code: standin(127 - code), 64, standin(30))
 
 
 def test_flat_step_is_refused():
     with pytest.raises(SearchError, match="does not rise"):
-        successive_approximation(lambda code: standin(min(code, 70)), standin(100))
+        walk(lambda code: standin(min(code, 70)), 64, standin(100))
 
 
-def test_target_above_the_range():
+@pytest.mark.parametrize("start", STARTS)
+def test_target_above_the_range(start):
     with pytest.raises(SearchError, match="above the trim range: code 127"):
-        successive_approximation(standin, standin(127) * 1.001)
-    assert successive_approximation(standin, standin(127)).code == 127
+        walk(standin, start, standin(127) * 1.001)
+    assert walk(standin, start, standin(127)).code == 127
 
 
-def test_target_below_the_range():
+@pytest.mark.parametrize("start", STARTS)
+def test_target_below_the_range(start):
     with pytest.raises(SearchError, match="below the trim range: code 0"):
-        successive_approximation(standin, standin(0) * 0.999)
-    assert successive_approximation(standin, standin(0)).code == 0
+        walk(standin, start, standin(0) * 0.999)
+    assert walk(standin, start, standin(0)).code == 0
 
 
 @pytest.mark.parametrize("bad", [math.nan, math.inf, 0.0, -1e6, None])
 def test_missing_measurement_fails(bad):
     with pytest.raises(SearchError, match="gave no frequency"):
-        successive_approximation(lambda code: bad if code == 96 else standin(code), standin(100))
+        walk(lambda code: bad if code == 98 else standin(code), 96, standin(100))
+
+
+def test_start_outside_the_codes_fails():
+    with pytest.raises(SearchError, match="outside 0 to 127"):
+        walk(standin, 128, 1e6)
 
 
 def test_failing_measurement_propagates():
@@ -103,7 +116,21 @@ def test_failing_measurement_propagates():
         raise RuntimeError("simulation failed")
 
     with pytest.raises(RuntimeError):
-        successive_approximation(law, 1e6)
+        walk(law, 64, 1e6)
+
+
+@pytest.mark.parametrize("code", [0, 17, 64, 100, 127])
+def test_prediction_from_a_scaled_law(code):
+    scale = (320 + CODES) / (447 - CODES)
+    assert predict(scale, 64, standin(64) * 1.03, standin(code) * 1.03) == code
+    assert predict(scale * 5, 64, standin(64), standin(code)) == code
+
+
+def test_prediction_refuses_a_bad_scale():
+    with pytest.raises(SearchError):
+        predict(np.r_[0.0, np.ones(127)], 64, 1e6, 1e6)
+    with pytest.raises(SearchError):
+        predict(np.ones(128), 64, -1e6, 1e6)
 
 
 def test_error_percent_known_answers():

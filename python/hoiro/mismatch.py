@@ -1,4 +1,4 @@
-"""Comparator mismatch against the matched oscillator"""
+"""Comparator and reference-path mismatch against the matched oscillator"""
 
 import re
 import sys
@@ -11,6 +11,12 @@ from .waveform import MeasureError, crossings, read
 LEAVES = ("hoiro_divider", "hoiro_v2i", "hoiro_trimres", "hoiro_mirror", "hoiro_caps", "hoiro_comparator", "hoiro_logic")
 COMPARATOR = "hoiro_comparator"
 CODE = 64
+
+# The divider, converter, trim resistor and mirror keep their mismatch in the reference runs. The
+# swaps act over a whole period, so only a whole-oscillator run shows how much of it cancels.
+REFERENCE = ("hoiro_divider", "hoiro_v2i", "hoiro_trimres", "hoiro_mirror")
+TEMPERATURES = (-40, 125)
+SUPPLIES = (1.62, 1.98)
 
 # The run is made at tt only, where code 64 settles within 6 us.
 STOP = "6u"
@@ -96,38 +102,69 @@ def netlist_copy(source, target, cells):
     return target
 
 
+def worst_percent(values, reference):
+    """Largest deviation in percent of any value from the reference."""
+    if not values:
+        raise MeasureError("no frequencies to compare")
+    if reference <= 0:
+        raise MeasureError("the reference frequency is not positive")
+    return max(abs(value / reference - 1) * 100 for value in values)
+
+
 def main():
     try:
         setting = Setting.from_environment()
         if not setting.seed:
             raise SimulationError("SIGNOFF_SEED is empty, so the header loads no mismatch: run this bench with samples")
 
-        # Copy the cells twice, with mismatch held off outside the comparator and everywhere
+        # Copy the cells three times: mismatch in the comparator alone, in the reference path alone, nowhere
         folder = setting.folder
         comparator_only = netlist_copy(setting.netlist, folder / "cells_comparator_mismatch.spice",
                                        [cell for cell in LEAVES if cell != COMPARATOR])
+        reference_only = netlist_copy(setting.netlist, folder / "cells_reference_mismatch.spice",
+                                      [cell for cell in LEAVES if cell not in REFERENCE])
         matched = netlist_copy(setting.netlist, folder / "cells_matched.spice", LEAVES)
 
-        # Run code 64 with each copy
-        print(f"sample with seed {setting.seed} at {setting.corner}, code {CODE}", flush=True)
-        mismatched_run = simulate(setting, "comparator_mismatch", CODE, netlist=comparator_only, stop=STOP)
-        print(f"comparator mismatch: {mismatched_run.frequency / 1e6:.6f} MHz", flush=True)
-        matched_run = simulate(setting, "matched", CODE, netlist=matched, stop=STOP)
-        print(f"matched: {matched_run.frequency / 1e6:.6f} MHz", flush=True)
+        def run(name, netlist, vdd=None, temp=None):
+            found = simulate(setting, name, CODE, vdd, temp, netlist=netlist, stop=STOP)
+            print(f"{name}: {found.frequency / 1e6:.6f} MHz", flush=True)
+            return found
 
+        # Run code 64 matched and with the comparator mismatched
+        print(f"sample with seed {setting.seed} at {setting.corner}, code {CODE}", flush=True)
+        matched_run = run("matched", matched)
+        mismatched_run = run("comparator_mismatch", comparator_only)
         difference = half_period_difference(mismatched_run.waveform, mismatched_run.vdd / 2)
         matched_difference = half_period_difference(matched_run.waveform, matched_run.vdd / 2)
         if difference == matched_difference:
             raise MeasureError("the comparator mismatch did not act: both runs have the same half periods")
+
+        # Run the reference path mismatched at the corner and at each extreme
+        nominal = run("reference_mismatch", reference_only).frequency
+        hot_cold = [run(f"reference_mismatch_t{celsius:g}", reference_only, temp=celsius).frequency for celsius in TEMPERATURES]
+        supplies = [run(f"reference_mismatch_v{volts:g}", reference_only, vdd=volts).frequency for volts in SUPPLIES]
+        if nominal == matched_run.frequency:
+            raise MeasureError("the reference mismatch did not act: the mismatched and matched runs agree exactly")
+        shift = worst_percent([nominal], matched_run.frequency)
+        drift = worst_percent(hot_cold, nominal)
+        supply = worst_percent(supplies, nominal)
     except (SimulationError, MeasureError, NetlistError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    print(f"f_mismatched_mhz = {mismatched_run.frequency / 1e6:.6f}")
     print(f"f_matched_mhz = {matched_run.frequency / 1e6:.6f}")
+    print(f"f_mismatched_mhz = {mismatched_run.frequency / 1e6:.6f}")
     print(f"half_period_difference_ns = {difference * 1e9:.4f}")
     print(f"matched_half_period_difference_ns = {matched_difference * 1e9:.4f}")
     print(f"mean_error_pct = {abs(mismatched_run.frequency / matched_run.frequency - 1) * 100:.5f}")
+    print(f"f_reference_mhz = {nominal / 1e6:.6f}")
+    for celsius, frequency in zip(TEMPERATURES, hot_cold):
+        print(f"f_reference_{'m' if celsius < 0 else ''}{abs(celsius)}c_mhz = {frequency / 1e6:.6f}")
+    for volts, frequency in zip(SUPPLIES, supplies):
+        print(f"f_reference_{volts:.2f}_mhz = {frequency / 1e6:.6f}".replace(".", "v", 1))
+    print(f"shift_pct = {shift:.4f}")
+    print(f"drift_pct = {drift:.4f}")
+    print(f"supply_pct = {supply:.4f}")
     return 0
 
 

@@ -11,7 +11,7 @@ from typing import NamedTuple
 import numpy as np
 
 from . import cli, decks
-from .runner import ANALYSIS_TEMPERATURE, LOG_ERRORS, ROOT, Setting, SimulationError, simulate
+from .runner import ANALYSIS_TEMPERATURE, LOG_ERRORS, ROOT, STEP, Setting, SimulationError, simulate
 from .search import TARGET, SearchError, error_percent
 from .waveform import CircuitError, MeasureError, crossings, read
 
@@ -104,7 +104,7 @@ def ramp_control(runs, vdd):
     for point, times, stop in runs:
         lines += [f"alter vcode dc = {point.code}", f"alter vcoarse dc = {point.coarse}", f"alter vdd dc = {point.vdd:g}",
                   f"option temp = {point.temp:g}", f"alter @vdrive[pwl] = [ {pulses(times, point.vdd)} ]",
-                  f"tran 1n {stop:.9e}", f"wrdata {point.name}.txt {' '.join(f'v({name})' for name in COLUMNS)}",
+                  f"tran {STEP} {stop:.9e}", f"wrdata {point.name}.txt {' '.join(f'v({name})' for name in COLUMNS)}",
                   "destroy all"]
     return lines
 
@@ -280,13 +280,25 @@ def parameters(setting, current, threshold, vi, found, corner):
             grid.append((ramp(point) / ramp(reference), delays(point)[0] / delays(reference)[0],
                          delays(point)[1] / delays(reference)[1]))
 
+    return parameter_text(current, threshold, vi, [by_coarse[coarse] for coarse in range(COARSE_CODES)],
+                          [along[code] for code in CHECKED_CODES],
+                          [[delay_by_coarse[coarse][side] for coarse in range(COARSE_CODES)] for side in (0, 1)],
+                          [[delay_along[code][side] for code in CHECKED_CODES] for side in (0, 1)], grid)
+
+
+def parameter_text(current, threshold, vi, ceff, ceff_code, delays, delays_code, grid):
+    """The parameter file that model/hoiro_osc.sv reads.
+
+    `delays` and `delays_code` hold phase A's list, then phase B's. `grid` holds (drift, scale_a,
+    scale_b) for each supply of GRID_VDD by each temperature of GRID_TEMPERATURE.
+    """
     lines = ["reference"]
     lines += [f"{code} {vi[code] / current[code]:.9e} {threshold[code] / vi[code]:.9e}" for code in range(CODES)]
-    lines += ["ceff " + " ".join(f"{by_coarse[coarse]:.9e}" for coarse in range(COARSE_CODES))]
-    lines += ["ceff_code " + " ".join(f"{along[code]:.9e}" for code in CHECKED_CODES)]
-    for side, name in ((0, "delay_a"), (1, "delay_b")):
-        lines += [f"{name} " + " ".join(f"{delay_by_coarse[coarse][side]:.9e}" for coarse in range(COARSE_CODES))]
-        lines += [f"{name}_code " + " ".join(f"{delay_along[code][side]:.9e}" for code in CHECKED_CODES)]
+    lines += ["ceff " + " ".join(f"{value:.9e}" for value in ceff)]
+    lines += ["ceff_code " + " ".join(f"{value:.9e}" for value in ceff_code)]
+    for name, by_coarse, along in zip(("delay_a", "delay_b"), delays, delays_code):
+        lines += [f"{name} " + " ".join(f"{value:.9e}" for value in by_coarse)]
+        lines += [f"{name}_code " + " ".join(f"{value:.9e}" for value in along)]
     lines += ["grid_vdd " + " ".join(f"{value:g}" for value in GRID_VDD)]
     lines += ["grid_temperature " + " ".join(f"{value:g}" for value in GRID_TEMPERATURE)]
     lines += ["grid"] + [f"{drift:.9e} {scale_a:.9e} {scale_b:.9e}" for drift, scale_a, scale_b in grid]
@@ -303,8 +315,12 @@ class ModelRun(NamedTuple):
     held: dict
 
 
-def parse_model(text):
-    """Frequencies at every code and coarse code, and the calibration's outcome, from the model bench's log."""
+def parse_model(text, calibrated=True):
+    """Frequencies at every code and coarse code, and the calibration's outcome, from the model bench's log.
+
+    A bench run with +codes_only sweeps the codes and stops, so `calibrated` is then False and
+    the outcome fields are None.
+    """
     lines = [line.strip() for line in text.splitlines() if line.strip() and not FINISH_LINE.fullmatch(line.strip())]
     if not lines or lines[-1] != "bench done":
         raise MeasureError("the model bench did not end with 'bench done'")
@@ -333,6 +349,10 @@ def parse_model(text):
     missing = [(coarse, code) for coarse in range(COARSE_CODES) for code in range(CODES) if (coarse, code) not in frequencies]
     if missing:
         raise MeasureError(f"the model bench gives no frequency at coarse {missing[0][0]}, code {missing[0][1]}")
+    if not calibrated:
+        if calibration is not None or held:
+            raise MeasureError("the model bench calibrated although it was asked for the codes only")
+        return ModelRun(frequencies, None, None, None, None, held)
     if calibration is None:
         raise CircuitError("the calibration engine did not finish on the model")
     return ModelRun(frequencies, *calibration, held)
@@ -354,8 +374,8 @@ def largest_step(frequencies, coarse):
     return float(np.max(np.abs(values[1:] / values[:-1] - 1)) * 100)
 
 
-def run_model(setting, parameter_file):
-    """Compile and run the model bench in Icarus."""
+def run_model(setting, parameter_file, calibrate=True):
+    """Compile and run the model bench in Icarus, with the calibration and hold, or over the codes only."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise SimulationError(f"{tool} is not installed")
@@ -372,11 +392,12 @@ def run_model(setting, parameter_file):
         raise SimulationError(f"iverilog failed: {(built.stdout + built.stderr).strip()[:300]}")
     print("running the model bench", flush=True)
     done = subprocess.run(["vvp", "-n", str(binary), f"+hoiro_osc={parameter_file}", f"+vdd={setting.vdd:g}",
-                           f"+temperature={setting.temp:g}", "+hold"], capture_output=True, text=True, cwd=setting.folder)
+                           f"+temperature={setting.temp:g}", "+hold" if calibrate else "+codes_only"],
+                          capture_output=True, text=True, cwd=setting.folder)
     (setting.folder / "hoiro_model_tb.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or done.stderr.strip():
         raise SimulationError(f"vvp failed: {(done.stdout + done.stderr).strip()[-300:]}")
-    return parse_model(done.stdout)
+    return parse_model(done.stdout, calibrate)
 
 
 def far_temperature(temp):

@@ -12,7 +12,7 @@ from .waveform import CircuitError, MeasureError, check_alternation, crossings, 
 
 SETTLED = 5e-4
 ENABLE = 20e-9
-RAMP_END = 20e-6
+RAMP_END = 5e-6
 
 
 def oscillator(path, level):

@@ -17,6 +17,11 @@ OPTIONS = "reltol=1e-4 trtol=1 num_threads=1"
 # the settled period by 3e-4, so 6 us leaves too few settled periods below 0.8 MHz.
 STOP = "8u"
 
+# ngspice takes the print step as its largest time step when none is given. 5 ns lets the ramps
+# run in long steps while the edges set their own, and the frequencies agree with 1 ns steps
+# within 5e-5.
+STEP = "5n"
+
 CODES = range(128)
 COARSE_CODES = range(4)
 
@@ -116,8 +121,7 @@ def control(code, vdd, temp, waveform, coarse=NOMINAL_COARSE, stop=STOP):
     lines = [f"alter vcode dc = {code}", f"alter vcoarse dc = {coarse}", f"alter vdd dc = {vdd:g}"]
     if temp is not None:
         lines.append(f"option temp = {temp:g}")
-    # Keep the step free: a fixed maximum step of 1 ns gave false double toggles.
-    lines.append(f"tran 1n {stop}")
+    lines.append(f"tran {STEP} {stop}")
     lines.append(f"wrdata {waveform.name} v(clk) v(xdut.rst1) v(xdut.rst2)")
     return lines
 

@@ -1,4 +1,4 @@
-"""Successive-approximation trim search"""
+"""Trim searches on measured frequencies"""
 
 import math
 from typing import NamedTuple
@@ -20,13 +20,16 @@ class Trim(NamedTuple):
     tried: list
 
 
-def successive_approximation(measure, target, bits=BITS):
-    """The code whose frequency is nearest the target, for a frequency that rises with code.
+def walk(measure, start, target, bits=BITS):
+    """The code whose frequency is nearest the target, for a frequency that rises with code, found from `start`.
 
-    Each bit from the top down is kept when the frequency at the trial code is at or below the
-    target. The two codes that then bracket the target are both measured, and the nearer wins.
+    The walk measures `start` and moves one code at a time toward the target until two adjacent
+    codes bracket it, then keeps the nearer. From a good first guess it takes two or three
+    measurements, and it gives the same code as the successive approximation.
     """
     top = 2**bits - 1
+    if start not in range(top + 1):
+        raise SearchError(f"start code {start} is outside 0 to {top}")
     found = {}
 
     def frequency(code):
@@ -37,26 +40,35 @@ def successive_approximation(measure, target, bits=BITS):
             found[code] = float(value)
         return found[code]
 
-    # Set the bits from the top down
-    code = 0
-    for bit in reversed(range(bits)):
-        trial = code | 1 << bit
-        if frequency(trial) <= target:
-            code = trial
-
-    # Measure both codes beside the target
-    lower, upper = code, min(code + 1, top)
+    # Walk until the target lies between two adjacent codes or beyond an end
+    code = start
+    if frequency(code) <= target:
+        while code < top and frequency(code + 1) <= target:
+            code += 1
+        lower, upper = code, min(code + 1, top)
+    else:
+        while code > 0 and frequency(code - 1) > target:
+            code -= 1
+        lower, upper = max(code - 1, 0), code
     frequency(lower)
     frequency(upper)
     check_rising(found)
-    if top in found and found[top] < target:
+    if found[upper] < target and upper == top:
         raise SearchError(f"the target {target:.6g} Hz is above the trim range: code {top} gives {found[top]:.6g} Hz")
-    if 0 in found and found[0] > target:
+    if found[lower] > target and lower == 0:
         raise SearchError(f"the target {target:.6g} Hz is below the trim range: code 0 gives {found[0]:.6g} Hz")
 
     # Pick the nearer code
     chosen = lower if abs(found[lower] - target) <= abs(found[upper] - target) else upper
     return Trim(chosen, found[chosen], list(found.items()))
+
+
+def predict(scale, known_code, known_frequency, target):
+    """The code whose frequency, taken as proportional to `scale` through one known point, lies nearest the target."""
+    if not 0 <= known_code < len(scale) or known_frequency <= 0 or any(value <= 0 for value in scale):
+        raise SearchError("no prediction from a scale or a known point that is not positive")
+    errors = [abs(known_frequency * value / scale[known_code] - target) for value in scale]
+    return errors.index(min(errors))
 
 
 def pick_coarse(measure, target=TARGET, start=1, codes=COARSE):

@@ -3,9 +3,13 @@
 import sys
 from typing import NamedTuple
 
-from .runner import Setting, SimulationError, simulate
-from .search import MIDDLE, TARGET, SearchError, Trim, error_percent, pick_coarse, successive_approximation
+from . import decks
+from .model import reference_sweep
+from .runner import ROOT, Setting, SimulationError, simulate
+from .search import MIDDLE, TARGET, SearchError, Trim, error_percent, pick_coarse, predict, walk
 from .waveform import MeasureError
+
+SWEEP = ROOT / "benches" / "trim_sweep.sp"
 
 
 class Trimmed(NamedTuple):
@@ -14,7 +18,12 @@ class Trimmed(NamedTuple):
 
 
 def trim(setting, vdd=None, temp=None, target=TARGET):
-    """Pick the coarse code, then search the trim code, one whole-oscillator transient a step."""
+    """Pick the coarse code, then search the trim code, one whole-oscillator transient a step.
+
+    The search starts at the code that the reference sweep of the corner predicts from code 64
+    and walks to the two codes beside the target, so it ends on the same code as a successive
+    approximation in about a third of the transients.
+    """
 
     def measure_coarse(coarse):
         frequency = simulate(setting, f"coarse{coarse}_code{MIDDLE:03d}", MIDDLE, vdd, temp, coarse=coarse).frequency
@@ -31,7 +40,12 @@ def trim(setting, vdd=None, temp=None, target=TARGET):
         print(f"coarse {coarse.code}, code {code}: {frequency / 1e6:.6f} MHz", flush=True)
         return frequency
 
-    return Trimmed(coarse, successive_approximation(measure, target))
+    # Predict the code from the ramp current over vth, then walk to the target
+    decks.simulate(SWEEP, setting.folder, setting.header, setting.netlist)
+    current, threshold, _ = reference_sweep(setting.folder)
+    start = predict(current / threshold, MIDDLE, coarse.frequency, target)
+    print(f"coarse {coarse.code}: the reference sweep puts the target near code {start}", flush=True)
+    return Trimmed(coarse, walk(measure, start, target))
 
 
 def main():
