@@ -74,7 +74,7 @@ def test_deck_includes_header_netlist_and_testbench(tmp_path):
     assert "xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 trim6 coarse0 coarse1 clk hoiro" in lines
     assert ".options reltol=1e-4 trtol=1 num_threads=1" in lines
     body = lines[lines.index(".control") + 1:lines.index(".endc")]
-    assert body == ["alter vcode dc = 5", "alter vcoarse dc = 1", "alter vdd dc = 1.62", "option temp = -40", "tran 1n 8u",
+    assert body == ["alter vcode dc = 5", "alter vcoarse dc = 1", "alter vdd dc = 1.62", "option temp = -40", "tran 5n 8u",
                     "wrdata w.txt v(clk) v(xdut.rst1) v(xdut.rst2)"]
     body = control(5, 1.62, -40, tmp_path / "w.txt", coarse=3)
     assert body[1] == "alter vcoarse dc = 3"
