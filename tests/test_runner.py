@@ -1,12 +1,13 @@
 import os
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
 
 from hoiro import fullrange, runner, trimmed
 from hoiro.runner import ROOT, Setting, SimulationError, check_log, control, deck, simulate
-from hoiro.waveform import MeasureError
+from hoiro.waveform import MeasureError, crossings, read
 
 STANDIN = Path(__file__).parent / "cases" / "standin_ngspice.py"
 ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_SEED")
@@ -74,8 +75,9 @@ def test_deck_includes_header_netlist_and_testbench(tmp_path):
     assert "xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 trim5 trim6 coarse0 coarse1 clk hoiro" in lines
     assert ".options reltol=1e-4 trtol=1 num_threads=1" in lines
     body = lines[lines.index(".control") + 1:lines.index(".endc")]
-    assert body == ["alter vcode dc = 5", "alter vcoarse dc = 1", "alter vdd dc = 1.62", "option temp = -40", "tran 5n 8u",
-                    "wrdata w.txt v(clk) v(xdut.rst1) v(xdut.rst2)"]
+    assert body == ["alter vcode dc = 5", "alter vcoarse dc = 1", "alter vdd dc = 1.62", "option temp = -40",
+                    *runner.counted_transient(0.81), "wrdata w.txt v(clk) v(xdut.rst1) v(xdut.rst2)"]
+    assert "stop when v(clk) > 0.81" in body and "tran 5n 16u" in body
     body = control(5, 1.62, -40, tmp_path / "w.txt", coarse=3)
     assert body[1] == "alter vcoarse dc = 3"
 
@@ -237,3 +239,31 @@ def test_trim_range_fails_when_a_run_fails(bench, monkeypatch, capsys):
     assert trimrange.main() == 1
     captured = capsys.readouterr()
     assert "exited with 1" in captured.err and not figures(captured.out)
+
+
+CLOCK_DECK = """* counted transient on a known clock
+vclk clk 0 pulse(0 1.8 {delay} 1n 1n 499n 1u {pulses})
+rload clk 0 1k
+.options num_threads=1
+.control
+{control}
+wrdata clock.txt v(clk)
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("rises, pulses, last", [(3, 0, 2.2e-6), (5, 0, 4.2e-6), (5, 2, 20e-6)])
+def test_counted_transient_halts_at_the_rising_edge(tmp_path, rises, pulses, last):
+    # the clock rises at 0.2 us and every 1 us after; a clock that stops runs on to the limit
+    control = "\n".join(runner.counted_transient(0.9, rises, "20u"))
+    (tmp_path / "clock.sp").write_text(CLOCK_DECK.format(delay="0.2u", pulses=pulses or "", control=control))
+    subprocess.run(["ngspice", "-b", "clock.sp"], cwd=tmp_path, capture_output=True, check=True)
+    time, (clock,) = read(tmp_path / "clock.txt", 1)
+    assert time[-1] == pytest.approx(last, abs=2e-9)
+    assert len(crossings(time, clock, 0.9, "rise")) == (rises if not pulses else pulses)
+
+
+def test_counted_transient_needs_an_edge():
+    with pytest.raises(ValueError):
+        runner.counted_transient(0.9, 0)

@@ -18,9 +18,6 @@ REFERENCE = ("hoiro_divider", "hoiro_v2i", "hoiro_trimres", "hoiro_mirror")
 TEMPERATURES = (-40, 125)
 SUPPLIES = (1.62, 1.98)
 
-# The run is made at tt only, where code 64 settles within 6 us.
-STOP = "6u"
-
 # The kit's special_nfet_01v8, which the flip-flop uses, scales its mismatch by MC_MM_SWITCH alone,
 # so both parameters are held at 0.
 MATCHED = ".param mismatch_factor=0 MC_MM_SWITCH=0"
@@ -126,7 +123,7 @@ def main():
         matched = netlist_copy(setting.netlist, folder / "cells_matched.spice", LEAVES)
 
         def run(name, netlist, vdd=None, temp=None):
-            found = simulate(setting, name, CODE, vdd, temp, netlist=netlist, stop=STOP)
+            found = simulate(setting, name, CODE, vdd, temp, netlist=netlist)
             print(f"{name}: {found.frequency / 1e6:.6f} MHz", flush=True)
             return found
 

@@ -13,9 +13,10 @@ ROOT = Path(__file__).resolve().parents[2]
 TESTBENCH = ROOT / "benches" / "oscillator.inc"
 OPTIONS = "reltol=1e-4 trtol=1 num_threads=1"
 
-# At ss_cold the first period after enable lasts about 2.5 us and the next one still differs from
-# the settled period by 3e-4, so 6 us leaves too few settled periods below 0.8 MHz.
-STOP = "8u"
+# Each run halts at the clock's fifth rising edge, which leaves three settled periods after the
+# first, and runs to LIMIT only when the clock stops, which the measurement then refuses.
+RISES = 5
+LIMIT = "16u"
 
 # ngspice takes the print step as its largest time step when none is given. 5 ns lets the ramps
 # run in long steps while the edges set their own, and the frequencies agree with 1 ns steps
@@ -112,7 +113,23 @@ def deck(header, netlist, control):
         ""])
 
 
-def control(code, vdd, temp, waveform, coarse=NOMINAL_COARSE, stop=STOP):
+def counted_transient(level, rises=RISES, limit=LIMIT):
+    """Control lines of a transient that halts once v(clk) has risen `rises` times, or runs on to `limit`.
+
+    Each halt is an ngspice breakpoint on the clock's level, so the run resumes exactly where it
+    paused and the waveform is the one an uninterrupted run would give.
+    """
+    if rises < 1:
+        raise ValueError(f"a transient must wait for at least one rising edge, not {rises}")
+    return ["set rises = 1", f"stop when v(clk) > {level:g}", f"tran {STEP} {limit}",
+            f"while $rises < {rises}",
+            "  delete all", f"  stop when v(clk) < {level:g}", "  resume",
+            "  delete all", f"  stop when v(clk) > {level:g}", "  resume",
+            "  let rises = $rises + 1", '  set rises = "$&rises"',
+            "end", "delete all"]
+
+
+def control(code, vdd, temp, waveform, coarse=NOMINAL_COARSE, rises=RISES):
     """Run one transient at a trim code, coarse code, supply and temperature, and write the clock and both resets."""
     if code not in CODES:
         raise ValueError(f"trim code {code} is outside 0 to 127")
@@ -121,7 +138,7 @@ def control(code, vdd, temp, waveform, coarse=NOMINAL_COARSE, stop=STOP):
     lines = [f"alter vcode dc = {code}", f"alter vcoarse dc = {coarse}", f"alter vdd dc = {vdd:g}"]
     if temp is not None:
         lines.append(f"option temp = {temp:g}")
-    lines.append(f"tran {STEP} {stop}")
+    lines += counted_transient(vdd / 2, rises)
     lines.append(f"wrdata {waveform.name} v(clk) v(xdut.rst1) v(xdut.rst2)")
     return lines
 
@@ -138,7 +155,7 @@ def check_log(text, temp, log):
         raise SimulationError(f"{log}: the analysis ran at {temperatures[-1]:g} C, not {temp:g} C")
 
 
-def simulate(setting, name, code, vdd=None, temp=None, netlist=None, coarse=NOMINAL_COARSE, stop=STOP):
+def simulate(setting, name, code, vdd=None, temp=None, netlist=None, coarse=NOMINAL_COARSE, rises=RISES):
     """Settled frequency of one transient, by default at the corner's own supply and temperature.
 
     A temperature other than the corner's is set by `option temp` in the control section, because
@@ -148,7 +165,7 @@ def simulate(setting, name, code, vdd=None, temp=None, netlist=None, coarse=NOMI
     celsius = setting.temp if temp is None else temp
     waveform, source, log = (setting.folder / f"{name}{suffix}" for suffix in (".txt", ".sp", ".log"))
     waveform.unlink(missing_ok=True)
-    source.write_text(deck(setting.header, netlist or setting.netlist, control(code, vdd, temp, waveform, coarse, stop)))
+    source.write_text(deck(setting.header, netlist or setting.netlist, control(code, vdd, temp, waveform, coarse, rises)))
 
     # Write no .spiceinit in the run folder. ngspice would read it in place of the one that
     # SPICE_USERINIT_DIR names, which selects the kit's compatibility mode.
