@@ -7,7 +7,7 @@ import pytest
 
 from hoiro import mismatch
 from hoiro.mismatch import COMPARATOR, LEAVES, MATCHED, NetlistError, half_period_difference, half_periods, hold_matched, netlist_copy
-from hoiro.waveform import MeasureError
+from hoiro.waveform import CircuitError, MeasureError
 
 from conftest import figures
 
@@ -70,13 +70,15 @@ def test_missing_netlist_fails(tmp_path):
     assert not (tmp_path / "copy.spice").exists()
 
 
-def clock_file(path, high, low, vdd=1.8, periods=6):
-    """Clock low first, then phase B (high) and phase A (low) half periods, with the resets."""
+def clock_file(path, high, low, vdd=1.8, periods=6, end=None):
+    """Clock low first, then phase B (high) and phase A (low) half periods, with the resets, held to `end` if given."""
     edges = 20e-9 + np.cumsum([0] + [high, low] * periods)
     rows, level = [(0.0, 0.0)], 0.0
     for edge in edges:
         rows += [(edge - 0.5e-9, level), (edge + 0.5e-9, vdd - level)]
         level = vdd - level
+    if end is not None:
+        rows.append((end, level))
     with open(path, "w") as stream:
         for time, value in rows:
             stream.write(f"{time:.12e} {value:.6e} {time:.12e} {value:.6e} {time:.12e} {vdd - value:.6e}\n")
@@ -90,6 +92,14 @@ def test_half_periods_known_answer_in_both_orders(tmp_path, high, low):
     assert phase_a == pytest.approx(low, abs=1e-12)
     assert phase_b == pytest.approx(high, abs=1e-12)
     assert half_period_difference(path, 0.9) == pytest.approx(low - high, abs=1e-12)
+
+
+def test_half_periods_refuse_a_clock_that_stops(tmp_path):
+    path = clock_file(tmp_path / "osc.txt", 500e-9, 500e-9, periods=5, end=6e-6)
+    with pytest.raises(CircuitError, match="stopped"):
+        half_periods(path, 0.9)
+    path = clock_file(tmp_path / "osc.txt", 500e-9, 500e-9, periods=5, end=5.7e-6)
+    assert half_periods(path, 0.9) == pytest.approx((500e-9, 500e-9), abs=1e-12)
 
 
 def test_half_periods_need_settled_periods(tmp_path):

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from hoiro import post
-from hoiro.waveform import MeasureError
+from hoiro.waveform import CircuitError, MeasureError
 from waves import clock, toggles, write
 
 
@@ -64,7 +64,8 @@ def test_average_current_known_answer():
     assert post.average_current(time, value, -supply, 0.9) == pytest.approx(-25e-6, rel=2e-3)
 
 
-def test_post_fails_on_a_missing_waveform(tmp_path, capsys):
+def test_post_fails_on_a_missing_waveform(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert post.main(["supply", "--dir", str(tmp_path)]) == 1
     assert "no such waveform" in capsys.readouterr().err
 
@@ -107,7 +108,8 @@ def test_powerup_fails_when_a_copy_never_starts(tmp_path):
         post.powerup(tmp_path, 1.8)
 
 
-def test_post_reports_a_stopped_oscillator_as_no_value(tmp_path, capsys):
+def test_post_reports_a_stopped_oscillator_as_no_value(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     time, value = clock([], 8e-6)
     for label in ("162", "180", "198"):
         write(tmp_path / f"osc_v{label}.txt", time, value, value, 1.8 - value)
@@ -115,3 +117,91 @@ def test_post_reports_a_stopped_oscillator_as_no_value(tmp_path, capsys):
     output = capsys.readouterr().out
     assert "max_shift_pct = nan" in output
     assert "circuit failed" in output
+
+
+def stopped_file(path, stop=5.5e-6, end=8e-6, supply=None):
+    """A 1 MHz clock and its resets whose last edge comes at `stop`, in a run that ends at `end`."""
+    time, value = clock(toggles([0.5e-6] * round((stop - 0.5e-6) / 0.5e-6), start=0.5e-6), end)
+    high = value > 0.9
+    columns = [value, np.where(high, 1.8, 0.0), np.where(high, 0.0, 1.8)]
+    if supply is not None:
+        columns.append(np.full_like(time, supply))
+    return write(path, time, *columns)
+
+
+def test_oscillator_refuses_a_clock_that_stops(tmp_path):
+    with pytest.raises(CircuitError, match="stopped"):
+        post.oscillator(stopped_file(tmp_path / "osc.txt"), 0.9)
+
+
+def test_first_period_refuses_a_clock_that_stops():
+    time, value = clock(toggles([0.5e-6] * 10, start=0.5e-6), 8e-6)
+    with pytest.raises(CircuitError, match="stopped"):
+        post.first_period(time, value, 0.9, 20e-9)
+
+
+def test_average_current_refuses_a_clock_that_stops():
+    time, value = clock(toggles([0.5e-6] * 10, start=0.5e-6), 8e-6)
+    with pytest.raises(CircuitError, match="stopped"):
+        post.average_current(time, value, np.full_like(time, -25e-6), 0.9)
+
+
+def test_current_bench_reports_a_clock_that_stops_as_no_value(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    stopped_file(tmp_path / "osc_current.txt", supply=-25e-6)
+    assert post.main(["current", "--dir", str(tmp_path)]) == 0
+    output = capsys.readouterr().out
+    assert "idd_ua = nan" in output
+    assert "stopped" in output
+
+
+def startup_file(path, stop, end=10e-6):
+    """A 1 MHz clock from 100 ns whose last edge comes at `stop`, in a run that ends at `end`."""
+    time, value = clock(toggles([0.5e-6] * round((stop - 100e-9) / 0.5e-6), start=100e-9), end)
+    high = value > 0.9
+    return write(path, time, value, np.where(high, 1.8, 0.0), np.where(high, 0.0, 1.8))
+
+
+def test_startup_of_a_clock_that_runs_to_the_end(tmp_path, capsys):
+    startup_file(tmp_path / "osc_start.txt", 9.6e-6)
+    post.startup(tmp_path, 1.8)
+    assert "first_period_us = 1.0800" in capsys.readouterr().out
+
+
+def test_startup_refuses_a_clock_that_stops(tmp_path, capsys, monkeypatch):
+    startup_file(tmp_path / "osc_start.txt", 4.1e-6)
+    with pytest.raises(CircuitError, match="stopped"):
+        post.startup(tmp_path, 1.8)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert post.main(["startup", "--dir", str(tmp_path)]) == 0
+    assert "first_period_us = nan" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("stopped_phase", ["a", "b"])
+def test_powerup_refuses_a_clock_that_stops(tmp_path, stopped_phase):
+    for phase in ("a", "b"):
+        stop = 24e-6 if phase == stopped_phase else 29.9e-6
+        halves = [post.RAMP_END + 1e-6] + [0.5e-6] * round((stop - post.RAMP_END - 1e-6) / 0.5e-6)
+        time, value = clock(toggles(halves), 30e-6)
+        high = value > 0.9
+        write(tmp_path / f"powerup_{phase}.txt", time, value, np.where(high, 1.8, 0.0), np.where(high, 0.0, 1.8))
+    with pytest.raises(CircuitError, match="stopped"):
+        post.powerup(tmp_path, 1.8)
+
+
+@pytest.mark.parametrize("bench", ["supply", "startup"])
+@pytest.mark.parametrize("setting", [None, "", "  ", "1.8V", "nan", "-1.8"])
+def test_post_needs_the_corner_supply(tmp_path, capsys, monkeypatch, bench, setting):
+    if setting is None:
+        monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_VDD", setting)
+    assert post.main([bench, "--dir", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert "SIGNOFF_VDD" in captured.err
+    assert " = " not in captured.out
+
+
+@pytest.mark.parametrize("setting, vdd", [("1.62", 1.62), ("1.98", 1.98)])
+def test_corner_supply_known_answer(setting, vdd):
+    assert post.corner_vdd({"SIGNOFF_VDD": setting}) == vdd

@@ -4,9 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from hoiro import fullrange, runner, trimmed
+from hoiro import fullrange, runner, trimmed, trimrange
 from hoiro.runner import ROOT, Setting, SimulationError, check_log, control, deck, simulate
-from hoiro.waveform import MeasureError
+from hoiro.waveform import CircuitError, MeasureError
 
 STANDIN = Path(__file__).parent / "cases" / "standin_ngspice.py"
 ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_SEED")
@@ -117,6 +117,22 @@ def test_simulate_fails_with_ngspice(bench, monkeypatch):
     monkeypatch.setenv("STANDIN_LOG_ERROR", "1")
     with pytest.raises(SimulationError, match="Timestep too small|timestep too small"):
         simulate(setting, "step", 64)
+
+
+def test_simulate_refuses_a_clock_that_stops(bench, monkeypatch):
+    monkeypatch.setenv("STANDIN_STOP", "4e-6")
+    with pytest.raises(CircuitError, match="stopped"):
+        simulate(Setting.from_environment(), "step", 64)
+
+
+def test_trim_searches_fail_on_a_clock_that_stops(bench, monkeypatch, capsys):
+    monkeypatch.setenv("STANDIN_STOP", "4e-6")
+    assert trimmed.main() == 1
+    captured = capsys.readouterr()
+    assert "stopped" in captured.err and not figures(captured.out)
+    assert trimrange.main() == 0
+    found = figures(capsys.readouterr().out)
+    assert found and all(value != value for value in found.values())
 
 
 def test_simulate_fails_without_a_waveform(bench, monkeypatch):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from hoiro.waveform import MeasureError, check_alternation, crossings, read, settled_frequency
+from hoiro.waveform import CircuitError, MeasureError, check_alternation, check_running, crossings, read, settled_frequency
 from waves import clock, toggles, write
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
@@ -44,7 +44,7 @@ def test_crossings_tell_rise_from_fall():
 
 @pytest.mark.parametrize("period", [1e-6, 0.5e-6])
 def test_settled_frequency_known_answer(period):
-    time, value = clock(toggles([period / 2] * 12), 6.5e-6)
+    time, value = clock(toggles([period / 2] * 12), 6.5 * period)
     assert settled_frequency(time, value, 0.9) == pytest.approx(1 / period, rel=1e-6)
 
 
@@ -68,7 +68,7 @@ def test_alternation_passes_a_clean_run():
 
 def test_alternation_catches_a_double_toggle():
     halves = [0.5e-6] * 3 + [3e-9, 3e-9] + [0.5e-6] * 4
-    time, value = clock(toggles(halves), 4.5e-6)
+    time, value = clock(toggles(halves), 4e-6)
     reset1, reset2 = resets_for(time, value)
     with pytest.raises(MeasureError, match="double toggle"):
         check_alternation(time, value, reset1, reset2, 0.9)
@@ -79,3 +79,51 @@ def test_alternation_catches_swapped_resets():
     reset1, reset2 = resets_for(time, value)
     with pytest.raises(MeasureError, match="resets"):
         check_alternation(time, value, reset2, reset1, 0.9)
+
+
+def stopped_clock(stop=5.5e-6, end=8e-6):
+    """A 1 MHz clock whose last edge comes at `stop`, in a run that ends at `end`."""
+    return clock(toggles([0.5e-6] * round((stop - 0.5e-6) / 0.5e-6), start=0.5e-6), end)
+
+
+def test_a_stopped_clock_has_no_settled_frequency():
+    time, value = stopped_clock()
+    with pytest.raises(CircuitError, match="stopped"):
+        settled_frequency(time, value, 0.9)
+
+
+def test_a_stopped_clock_fails_the_alternation_check():
+    time, value = stopped_clock()
+    reset1, reset2 = resets_for(time, value)
+    with pytest.raises(CircuitError, match="stopped"):
+        check_alternation(time, value, reset1, reset2, 0.9)
+
+
+@pytest.mark.parametrize("halves", [
+    [0.7e-6, 0.3e-6] * 4, [0.3e-6, 0.7e-6] * 4, [0.7e-6, 0.3e-6] * 4 + [0.7e-6], [0.3e-6, 0.7e-6] * 4 + [0.3e-6]])
+@pytest.mark.parametrize("quiet, runs", [(0.74e-6, True), (0.76e-6, False)])
+def test_running_allows_one_and_a_half_half_periods(halves, quiet, runs):
+    # A 1 MHz clock with unequal halves, ending on a short or long half and on either edge, is allowed 0.75 us
+    edges = toggles(halves, start=0.5e-6)
+    time, value = clock(edges, edges[-1] + quiet)
+    if runs:
+        assert check_running(time, value, 0.9) == pytest.approx(edges[-1], abs=1e-12)
+    else:
+        with pytest.raises(CircuitError, match="stopped"):
+            check_running(time, value, 0.9)
+
+
+def test_running_takes_the_allowance_from_the_period():
+    # A 2 MHz clock whose last edge is at 2.75 us is allowed 0.375 us
+    edges = toggles([0.25e-6] * 9, start=0.5e-6)
+    time, value = clock(edges, 2.75e-6 + 0.35e-6)
+    assert check_running(time, value, 0.9) == pytest.approx(2.75e-6, abs=1e-12)
+    time, value = clock(edges, 2.75e-6 + 0.4e-6)
+    with pytest.raises(CircuitError, match="stopped"):
+        check_running(time, value, 0.9)
+
+
+def test_running_needs_a_full_period():
+    time, value = clock(toggles([0.5e-6] * 2, start=7e-6), 8e-6)
+    with pytest.raises(CircuitError, match="1 rising"):
+        check_running(time, value, 0.9)

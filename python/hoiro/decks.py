@@ -54,7 +54,7 @@ def main(argv=None):
     def measure():
         folder = Path(environment("SIGNOFF_DIR"))
         header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
-        vdd = float(environment("SIGNOFF_VDD"))
+        vdd = post.corner_vdd()
         for deck in args.decks:
             simulate(deck, folder, header, netlist)
         post.BENCHES[args.bench](folder, vdd)

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from .runner import Setting, SimulationError, simulate
-from .waveform import MeasureError, crossings, read
+from .waveform import MeasureError, check_running, crossings, read
 
 LEAVES = ("hoiro_divider", "hoiro_v2i", "hoiro_trimres", "hoiro_mirror", "hoiro_caps", "hoiro_comparator", "hoiro_logic")
 COMPARATOR = "hoiro_comparator"
@@ -67,6 +67,7 @@ def hold_matched(text, cells):
 def half_periods(path, level, count=2):
     """Mean phase A (clock low) and phase B (clock high) half periods over the last `count` periods."""
     time, (clock, _, _) = read(path, 3)
+    check_running(time, clock, level)
     rises = crossings(time, clock, level, "rise")
     falls = crossings(time, clock, level, "fall")
     if len(rises) < count + 1:

@@ -1,6 +1,7 @@
 """Figures of the HOIRO benches, from the waveforms that each deck writes"""
 
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
@@ -8,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import cli
-from .waveform import CircuitError, MeasureError, check_alternation, crossings, read, settled_frequency
+from .waveform import CircuitError, MeasureError, check_alternation, check_running, crossings, read, settled_frequency
 
 SETTLED = 5e-4
 ENABLE = 20e-9
@@ -80,6 +81,7 @@ def drift(folder, vdd):
 
 def first_period(time, clock, level, enable, tolerance=0.01):
     """End of the first period, counted from enable, after which every period lies within tolerance of the settled one."""
+    check_running(time, clock, level)
     rises = crossings(time, clock, level, "rise")
     spans = np.diff(rises)
     if len(spans) < 3:
@@ -101,6 +103,7 @@ def startup(folder, vdd):
 
 def average_current(time, clock, supply, level, count=2):
     """Mean current drawn from the supply over the last `count` full periods."""
+    check_running(time, clock, level)
     rises = crossings(time, clock, level, "rise")
     if len(rises) < count + 1:
         raise CircuitError(f"only {len(rises) - 1} full periods")
@@ -148,6 +151,21 @@ def powerup(folder, vdd):
     print(f"first_period_us = {max(worst) * 1e6:.4f}")
 
 
+def corner_vdd(environment=None):
+    """The corner's supply from SIGNOFF_VDD, which must be set to a positive number."""
+    environment = os.environ if environment is None else environment
+    text = environment.get("SIGNOFF_VDD")
+    if text is None or not text.strip():
+        raise MeasureError("SIGNOFF_VDD is not set; run this bench through signoff")
+    try:
+        vdd = float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_VDD is not a number: {text!r}") from None
+    if not math.isfinite(vdd) or vdd <= 0:
+        raise MeasureError(f"SIGNOFF_VDD is not a positive supply: {text!r}")
+    return vdd
+
+
 BENCHES = {"powerup": powerup, "supply": supply, "trim": trim, "drift": drift, "startup": startup, "current": current,
            "supply_ends": supply_ends, "drift_ends": drift_ends}
 
@@ -164,8 +182,7 @@ def main(argv=None):
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    return cli.run(lambda: BENCHES[args.bench](Path(args.dir), vdd), FIGURES[args.bench])
+    return cli.run(lambda: BENCHES[args.bench](Path(args.dir), corner_vdd()), FIGURES[args.bench])
 
 
 if __name__ == "__main__":

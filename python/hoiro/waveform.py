@@ -5,6 +5,9 @@ from pathlib import Path
 
 import numpy as np
 
+# A clock that still runs has an edge within this many half periods of the end of the run.
+RUNNING = 1.5
+
 
 class MeasureError(Exception):
     """A waveform is missing, garbled, or does not show what is measured."""
@@ -61,8 +64,29 @@ def periods(time, clock, level):
     return rises, np.diff(rises)
 
 
+def check_running(time, clock, level):
+    """The clock toggles to the end of the run, or a CircuitError.
+
+    The last edge, rising or falling, must lie within RUNNING half periods of the end, the
+    half period being half the last full period. A clock that stops part-way through a run
+    would otherwise measure as the oscillator that it was before it stopped.
+    """
+    rises = crossings(time, clock, level, "rise")
+    falls = crossings(time, clock, level, "fall")
+    if len(rises) < 2:
+        raise CircuitError(f"only {len(rises)} rising clock edges, so the clock has no full period")
+    half = (rises[-1] - rises[-2]) / 2
+    last = max(rises[-1], falls[-1]) if len(falls) else rises[-1]
+    quiet = time[-1] - last
+    if quiet > RUNNING * half:
+        raise CircuitError(f"the clock stopped: its last edge is at {last * 1e6:.4g} us, {quiet / half:.3g} half periods "
+                           f"before the end of the run at {time[-1] * 1e6:.4g} us")
+    return last
+
+
 def settled_frequency(time, clock, level, count=2):
-    """Mean frequency over the last `count` full periods."""
+    """Mean frequency over the last `count` full periods of a clock that runs to the end."""
+    check_running(time, clock, level)
     rises, spans = periods(time, clock, level)
     if len(spans) < count + 1:
         raise CircuitError(f"only {len(spans)} full periods, {count + 1} needed")
@@ -70,12 +94,13 @@ def settled_frequency(time, clock, level, count=2):
 
 
 def check_alternation(time, clock, reset1, reset2, level, after=0.0):
-    """Every clock edge after `after` swaps the held capacitor, and no half period is short.
+    """The clock runs to the end, every edge after `after` swaps the held capacitor, and no half period is short.
 
     In phase B (clock high) C1 is held in reset, and in phase A C2 is. A double toggle
     shows up as a half period far shorter than its neighbours, or as a reset that does
     not follow the phase.
     """
+    check_running(time, clock, level)
     rises = crossings(time, clock, level, "rise")
     falls = crossings(time, clock, level, "fall")
     edges = np.sort(np.concatenate([rises, falls]))

@@ -65,7 +65,8 @@ def main():
     period = 1 / frequency
     high, low = (period - skew) / 2, (period + skew) / 2
     edges, time, rising = [], 20e-9, True
-    while time < 5.99e-6:
+    stop = float(os.environ.get("STANDIN_STOP", "5.99e-6"))
+    while time < stop:
         edges.append((time, rising))
         time += high if rising else low
         rising = not rising
