@@ -1,4 +1,4 @@
-* HOIRO period jitter, .noise runs of the comparator, mirror and threshold tap
+* HOIRO period jitter, .noise runs of the comparator, mirror and threshold tap, and released ramps
 
 .param vsup={vdd}
 vdd vdd 0 {vsup}
@@ -51,6 +51,30 @@ cw_cmp_b cmp_b 0 5f
 rready_b vdd ready_b 1k
 xgate_b cmp_b ready_b 0 0 vdd vdd clkint_b sky130_fd_sc_hd__and2_1
 
+* released ramp for the slope and capacitance at each coarse code
+* The probe sits between the reference path and the capacitors, so the current that it reads
+* charges the capacitors, the comparator's input and the reset switch.
+xrefr vdd 0 vth_r vi_r rs_r pcas_r pbias_r ich1_r ich2_r pol_r polb_r reference
+vprobe ich1_r ramp_r dc 0
+vrelease release_src 0 pulse({vsup} 0 100n 1n 1n 1 2)
+rrst1_r release_src rst1_r 1k
+rrst2_r vdd rst2_r 1k
+vcoarse0 coarse0_src 0 dc 0
+vcoarse1 coarse1_src 0 dc 0
+rcoarse0_r coarse0_src coarse0_r 1k
+rcoarse1_r coarse1_src coarse1_r 1k
+xcaps_r rst1_r rst2_r 0 ramp_r ich2_r coarse0_r coarse1_r hoiro_caps
+
+* comparator in phase A and the logic's gate
+rsa_r vdd sa_r 1k
+rsb_r 0 sb_r 1k
+rpol_r 0 pol_r 1k
+rpolb_r vdd polb_r 1k
+xcmpr pbias_r pcas_r ramp_r ich2_r vth_r sa_r sb_r pol_r polb_r vdd 0 cmp_r hoiro_comparator
+cw_cmp_r cmp_r 0 5f
+rready_r vdd ready_r 1k
+xgate_r cmp_r ready_r 0 0 vdd vdd clkint_r sky130_fd_sc_hd__and2_1
+
 .control
 * ngspice refuses .noise under KLU, so select the sparse solver
 option sparse
@@ -84,6 +108,8 @@ echo "vth_v = $&level"
 echo "ramp_current_ua = $&current_ua"
 echo "vth $&level" > operating_point.txt
 echo "current $&current" >> operating_point.txt
+let supply = v(vdd)
+set supply = "$&supply"
 
 * bisect the input offset for the trip of the gain stage
 set low = -0.05
@@ -137,6 +163,20 @@ write current_devices.raw
 noise v(vth_b) vhold dec 20 10 1g
 setplot noise5
 wrdata vth_noise.txt onoise_spectrum
+
+* release the ramp at every coarse code
+option noinit
+foreach coarse 0 1 2 3
+  let bit1 = floor($coarse / 2)
+  let bit0 = $coarse - 2 * bit1
+  let drive0 = bit0 * $supply
+  let drive1 = bit1 * $supply
+  alter vcoarse0 dc = $&drive0
+  alter vcoarse1 dc = $&drive1
+  tran 1n 2u 0 5n
+  wrdata ramp_c{$coarse}.txt v(ramp_r) i(vprobe)
+  destroy all
+end
 .endc
 
 .end

@@ -203,12 +203,15 @@ Jitter
 
 The period_jitter rows are estimates, not transient results. ngspice has no periodic noise
 analysis, and its devices are silent in a transient run, so the jitter bench makes three
-.noise runs at the oscillator's operating point (code 64, coarse code 1, on the schematic).
-The comparator's input noise above half the oscillation frequency moves each trip
-independently, because the input swap cancels its slower part. The noise of vth and of the
-ramp current is integrated over the window of a half period, and the part below half the
-oscillation frequency adds coherently over the two halves. The three terms add as a root sum
-of squares. The stretch goal of 0.3 ns rms is not met. The converter is the largest
+.noise runs at the oscillator's operating point (code 64, on the schematic). The ramp slope
+and capacitance come from a released ramp of the same run at each coarse code, so they follow
+the corner's capacitors. The comparator's input noise above half the oscillation frequency
+moves each trip independently, because the input swap cancels its slower part. The noise of
+vth and of the ramp current is integrated over the window of a half period, and the part
+below half the oscillation frequency adds coherently over the two halves. The three terms add
+as a root sum of squares. The estimate is made at each of the four coarse codes, and the row
+gives the largest, which is coarse code 3 at every corner because every term grows with the
+capacitance. The stretch goal of 0.3 ns rms is not met. The converter is the largest
 contributor to the ramp current's noise.
 
 Area

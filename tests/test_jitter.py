@@ -5,6 +5,7 @@ import pytest
 
 from hoiro import jitter
 from hoiro.waveform import MeasureError
+from waves import write
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
 
@@ -13,12 +14,14 @@ FREQUENCY = np.logspace(1, 9, 161)
 
 ELECTRON = 1.602176634e-19
 
-# a run with round numbers: T/2 = 7.7 pF 0.3 V / 2 uA = 1155 ns
+# a run with round numbers: T/2 = 7.7 pF 0.3 V / 2 uA = 1155 ns at coarse code 1, the largest capacitance
 CURRENT = 2e-6
 THRESHOLD = 0.3
-HALF = jitter.CAPACITANCE * THRESHOLD / CURRENT
+CAPACITANCE = 7.7e-12
+HALF = CAPACITANCE * THRESHOLD / CURRENT
 SPLIT = 1 / (4 * HALF)
-SLOPE = CURRENT / jitter.CAPACITANCE
+SLOPE = CURRENT / CAPACITANCE
+CAPACITANCES = {0: 6.7e-12, 1: CAPACITANCE, 2: 7.2e-12, 3: 5.0e-12}
 
 # far below every term that a test judges
 QUIET = 1e-30
@@ -65,8 +68,23 @@ def device_columns(current, converter_share=0.64):
     }
 
 
+def ramp_wave(capacitance, current=CURRENT, release=100e-9, stop=2e-6, top=1.0):
+    """Time, ramp voltage and probe current of a ramp released at `release`, held at ground before."""
+    time = np.linspace(0, stop, 801)
+    charging = (time > release) & (time < release + top * capacitance / current)
+    voltage = np.clip((time - release) * current / capacitance, 0, top)
+    return time, voltage, np.where(charging, current, 0.0)
+
+
+def write_ramps(folder, capacitances=CAPACITANCES, current=CURRENT):
+    """The bench's released ramps, one file for each coarse code."""
+    for coarse, capacitance in capacitances.items():
+        write(folder / f"ramp_c{coarse}.txt", *ramp_wave(capacitance, current))
+
+
 def write_run(folder, comparator_input=flat(QUIET), comparator_gain=10.0, vth=flat(QUIET), current=flat(QUIET)):
     (folder / "operating_point.txt").write_text(f"vth {THRESHOLD}\ncurrent {CURRENT}\n")
+    write_ramps(folder)
     write_spectrum(folder / "comparator_noise.txt", comparator_input, comparator_input * comparator_gain)
     write_spectrum(folder / "vth_noise.txt", vth)
     write_spectrum(folder / "current_noise.txt", current)
@@ -229,6 +247,103 @@ def test_script_names_the_largest_term(tmp_path, capsys):
         output = capsys.readouterr().out
         assert f"largest term: {largest}" in output
         assert "estimate from .noise" in output
+
+
+def test_estimate_follows_the_ramp_capacitance(tmp_path, capsys):
+    print("checking the terms at a ramp capacitance of 7.7 pF and at twice that")
+    found = {}
+    for scale in (1, 2):
+        folder = tmp_path / f"scale{scale}"
+        folder.mkdir()
+        write_run(folder, comparator_input=flat(30e-9), comparator_gain=8.0, vth=flat(50e-9), current=flat(3e-12))
+        write_ramps(folder, {coarse: value * scale for coarse, value in CAPACITANCES.items()})
+        assert jitter.main(["--dir", str(folder)]) == 0
+        found[scale] = figures(capsys.readouterr().out)
+    for scale, each in found.items():
+        half, slope = HALF * scale, SLOPE / scale
+        split = 1 / (4 * half)
+        volts = 30e-9 * math.sqrt(FREQUENCY[-1] - split)
+        low = 50e-9 * math.sqrt(split - FREQUENCY[0]) / slope
+        high = 50e-9 * math.sqrt(FREQUENCY[-1] - split) / slope
+        assert each["coarse"] == 1
+        assert each["ramp_capacitance_pf"] == pytest.approx(7.7 * scale, rel=1e-6)
+        assert each["half_period_ns"] == pytest.approx(1155.0 * scale, rel=1e-6)
+        assert each["ramp_slope_v_per_us"] == pytest.approx(slope * 1e-6, rel=1e-6)
+        assert each["jitter_comparator_ns"] == pytest.approx(math.sqrt(2) * volts / slope * 1e9, rel=1e-3)
+        assert each["jitter_vth_ns"] == pytest.approx(math.sqrt(4 * low**2 + 2 * high**2) * 1e9, rel=1e-3)
+        assert each["current_charge_fc"] == pytest.approx(3e-12 * math.sqrt(half / 2) * 1e15, rel=2e-3)
+
+    # white current noise over twice the window carries sqrt(2) times the charge
+    assert found[2]["current_charge_fc"] / found[1]["current_charge_fc"] == pytest.approx(math.sqrt(2), rel=2e-3)
+
+
+@pytest.mark.parametrize("worst", [0, 3])
+def test_estimate_takes_the_worst_coarse_code(tmp_path, capsys, worst):
+    capacitances = {coarse: (9.6e-12 if coarse == worst else 6.6e-12 + coarse * 0.5e-12) for coarse in range(4)}
+    write_run(tmp_path, comparator_input=flat(30e-9), vth=flat(50e-9), current=flat(3e-12))
+    write_ramps(tmp_path, capacitances)
+    assert jitter.main(["--dir", str(tmp_path)]) == 0
+    found = figures(capsys.readouterr().out)
+    each = [found[f"period_jitter_coarse{coarse}_ns"] for coarse in range(4)]
+    assert found["coarse"] == worst
+    assert found["ramp_capacitance_pf"] == pytest.approx(9.6, rel=1e-6)
+    assert found["period_jitter_ns"] == pytest.approx(max(each), rel=1e-9)
+    assert max(each) == each[worst] and len(set(each)) == 4
+
+
+def test_ramp_known_answer():
+    print("checking the current and slope of a 7.7 pF ramp at 2 uA")
+    time, voltage, current = ramp_wave(7.7e-12)
+    path_current, slope = jitter.ramp_from(time, voltage, current, THRESHOLD, "ramp")
+    assert path_current == pytest.approx(CURRENT, rel=1e-6)
+    assert slope == pytest.approx(SLOPE, rel=1e-6)
+
+
+@pytest.mark.parametrize("coarse", [0, 3])
+def test_missing_ramp_file_fails(tmp_path, capsys, coarse):
+    write_run(tmp_path)
+    (tmp_path / f"ramp_c{coarse}.txt").unlink()
+    assert jitter.main(["--dir", str(tmp_path)]) != 0
+    captured = capsys.readouterr()
+    assert f"ramp_c{coarse}.txt: no such" in captured.err
+    assert "period_jitter_ns" not in captured.out
+
+
+def stalled(time, voltage, current):
+    return time, np.minimum(voltage, 0.5 * THRESHOLD), current
+
+
+def released_twice(time, voltage, current):
+    again = np.interp(time - 1.1e-6, time, voltage, left=0.0)
+    return time, np.where(time > 1.2e-6, again, voltage), current
+
+
+def reversed_probe(time, voltage, current):
+    return time, voltage, -current
+
+
+@pytest.mark.parametrize("edit, complaint", [
+    (stalled, "does not rise once"),
+    (released_twice, "does not rise once"),
+    (reversed_probe, "no charge"),
+    (lambda time, voltage, current: (time, voltage, 0.5 * current), "differs from the operating point"),
+])
+def test_bad_ramp_fails(tmp_path, capsys, edit, complaint):
+    write_run(tmp_path)
+    write(tmp_path / "ramp_c2.txt", *edit(*ramp_wave(CAPACITANCES[2])))
+    assert jitter.main(["--dir", str(tmp_path)]) != 0
+    captured = capsys.readouterr()
+    assert complaint in captured.err and "ramp_c2.txt" in captured.err
+    assert "period_jitter_ns" not in captured.out
+
+
+def test_garbled_ramp_file_fails(tmp_path, capsys):
+    write_run(tmp_path)
+    path = tmp_path / "ramp_c1.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:100] + [lines[100][:30]] + lines[101:]) + "\n")
+    assert jitter.main(["--dir", str(tmp_path)]) != 0
+    assert "ramp_c1.txt:101" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("name", ["operating_point.txt", "comparator_noise.txt", "vth_noise.txt", "current_noise.txt", "current_devices.raw"])

@@ -2,8 +2,9 @@
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the
 period jitter is estimated from three .noise spectra at the oscillator's operating point.
-Densities are one-sided, as ngspice writes them. C = 7.7 pF is the 7.6 pF of coarse code 1 and
-the ramp node's share.
+Densities are one-sided, as ngspice writes them. The ramp slope s comes from a released ramp
+of the same run at each coarse code, and C = I / s with I the ramp current of that ramp, so
+both follow the corner's capacitors and parasitics.
 
     s = I / C,  T/2 = C vth / I,  fosc = 1 / T
 
@@ -20,6 +21,12 @@ shared by both halves: the part of each below fosc/2 (l) adds coherently and the
 as independent terms, sqrt((2 l)^2 + 2 h^2). The period jitter is the root sum of squares
 of the three terms.
 
+The estimate is made at each of the four coarse codes and the largest is reported. Every term
+grows with C, and the coarse code that a part takes at a corner depends on its resistors, so the
+largest is the bound that holds whichever code the trim procedure picks, without a trim search.
+Where the largest capacitance runs well below 1 MHz at code 64 (coarse code 3 at tt and
+ss_cold), the bound overstates the jitter of a trimmed part. Each code's estimate is printed.
+
 The current run also keeps each device's own output spectrum (ngspice's per-device noise
 summary), so the current term is split by block: converter, mirror, trim resistor, divider,
 and the rest. The squares of the block terms add up to the square of the current term.
@@ -33,9 +40,9 @@ from pathlib import Path
 
 import numpy as np
 
-from .waveform import MeasureError, read
+from .waveform import MeasureError, crossings, read
 
-CAPACITANCE = 7.7e-12
+COARSE_CODES = 4
 GRID_PER_DECADE = 400
 WINDOW_STEPS = 32
 WINDOW_CYCLES = 200
@@ -47,6 +54,11 @@ SUMMED = ("frequency", "inoise_spectrum", "onoise_spectrum")
 DEVICE_SUM_TOLERANCE = 0.02
 QUIET_POWER = 1e-80
 LOUD_SHARE = 0.05
+
+# The probe of the released ramp misses only the wire and drain capacitance on the mirror's side,
+# about 1% of the ramp current.
+RAMP_CURRENT_TOLERANCE = 0.05
+RAMP_SPAN = (0.25, 0.75)
 
 
 def spectrum(path, columns):
@@ -82,6 +94,39 @@ def operating_point(path):
         if name not in values:
             raise MeasureError(f"{path}: no {name}")
     return values
+
+
+def ramp_from(time, voltage, current, threshold, what):
+    """Current and slope of one released ramp, from vth/4 to 3 vth/4 around the held point of the current run."""
+    low, high = RAMP_SPAN[0] * threshold, RAMP_SPAN[1] * threshold
+    starts = crossings(time, voltage, low, "rise")
+    ends = crossings(time, voltage, high, "rise")
+    if len(starts) != 1 or len(ends) != 1 or ends[0] <= starts[0]:
+        raise MeasureError(f"{what}: the ramp does not rise once through {low:.4g} V and then {high:.4g} V")
+    inside = (time > starts[0]) & (time < ends[0])
+    times = np.r_[starts[0], time[inside], ends[0]]
+    charge = np.trapezoid(np.interp(times, time, current), times)
+    duration = ends[0] - starts[0]
+    return charge / duration, (high - low) / duration
+
+
+def ramp_runs(folder, threshold, current):
+    """Ramp current and slope at every coarse code.
+
+    Each ramp current must lie near the operating point's, which comes from the same reference path.
+    """
+    found = {}
+    for coarse in range(COARSE_CODES):
+        path = Path(folder) / f"ramp_c{coarse}.txt"
+        time, (voltage, probe) = read(path, 2)
+        ramp_current, slope = ramp_from(time, voltage, probe, threshold, path)
+        if ramp_current <= 0:
+            raise MeasureError(f"{path}: no charge flows into the ramp")
+        if abs(ramp_current / current - 1) > RAMP_CURRENT_TOLERANCE:
+            raise MeasureError(f"{path}: the ramp current {ramp_current * 1e6:.4g} uA differs from the operating "
+                               f"point's {current * 1e6:.4g} uA")
+        found[coarse] = (ramp_current, slope)
+    return found
 
 
 def read_raw(path):
@@ -222,20 +267,29 @@ def largest(terms):
     return max(terms, key=terms.get)
 
 
-def estimate(folder):
-    """Figures of the period jitter estimate from the bench's files in `folder`."""
-    folder = Path(folder)
+class Spectra:
+    """The bench's spectra, which every coarse code shares."""
 
-    # derive the ramp and half period
-    point = operating_point(folder / "operating_point.txt")
-    current, threshold = point["current"], point["vth"]
-    slope = current / CAPACITANCE
-    half_period = CAPACITANCE * threshold / current
+    def __init__(self, folder):
+        folder = Path(folder)
+        self.comparator = spectrum(folder / "comparator_noise.txt", 2)
+        self.threshold = spectrum(folder / "vth_noise.txt", 1)
+        self.current = spectrum(folder / "current_noise.txt", 1)
+        self.blocks, self.loud = block_spectra(folder / "current_devices.raw", (self.current[0], self.current[1][0]))
+
+
+def estimate_at(spectra, current, threshold, ramp_current, slope):
+    """Figures of the estimate at one released ramp, of current `ramp_current` and slope `slope`.
+
+    The current term divides by the operating point's current, which charges the whole ramp node.
+    """
+    capacitance = ramp_current / slope
+    half_period = capacitance * threshold / ramp_current
     fosc = 1 / (2 * half_period)
     split = fosc / 2
 
     # integrate the comparator from fosc/2 up
-    frequency, (input_density, output_density) = spectrum(folder / "comparator_noise.txt", 2)
+    frequency, (input_density, output_density) = spectra.comparator
     gain = output_density / input_density
     reference = np.interp(math.log(split), np.log(frequency), gain)
     if reference <= 1:
@@ -245,12 +299,12 @@ def estimate(folder):
     bandwidth = band_power(frequency, gain, split, top, "comparator gain") / reference**2
 
     # split the threshold tap at fosc/2
-    frequency, (density,) = spectrum(folder / "vth_noise.txt", 1)
+    frequency, (density,) = spectra.threshold
     threshold_low = math.sqrt(band_power(frequency, density, frequency[0], split, "vth"))
     threshold_high = math.sqrt(band_power(frequency, density, split, frequency[-1], "vth"))
 
     # window the ramp current over a half period
-    frequency, (density,) = spectrum(folder / "current_noise.txt", 1)
+    frequency, (density,) = spectra.current
 
     def current_term(density, what):
         low = window_power(frequency, density, half_period, frequency[0], split, what)
@@ -260,16 +314,15 @@ def estimate(folder):
     charge_low, charge_high = current_term(density, "current")
 
     # split the current term by block
-    blocks, loud = block_spectra(folder / "current_devices.raw", (frequency, density))
     block_terms = {}
     for block in [name for name, _ in BLOCKS] + [OTHER]:
-        if block in blocks:
-            low, high = current_term(blocks[block], f"current, {block}")
+        if block in spectra.blocks:
+            low, high = current_term(spectra.blocks[block], f"current, {block}")
             block_terms[block] = shared(low / current, high / current)
 
     # name the device with the largest share of the current term
     device_terms = {}
-    for device, device_density in loud.items():
+    for device, device_density in spectra.loud.items():
         low, high = current_term(device_density, device)
         device_terms[device] = shared(low / current, high / current)
     largest_device = largest(device_terms) if device_terms else "none"
@@ -280,6 +333,7 @@ def estimate(folder):
         "current": shared(charge_low / current, charge_high / current),
     }
     figures = {
+        "ramp_capacitance_pf": capacitance * 1e12,
         "half_period_ns": half_period * 1e9,
         "ramp_slope_v_per_us": slope * 1e-6,
         "comparator_gain": reference,
@@ -294,6 +348,30 @@ def estimate(folder):
         figures[f"jitter_current_{block}_ns"] = term * 1e9
     figures["period_jitter_ns"] = total(terms) * 1e9
     return figures, largest(terms), largest_device
+
+
+def estimate(folder):
+    """Figures of the period jitter estimate from the bench's files in `folder`, at the worst coarse code."""
+    folder = Path(folder)
+
+    # read the operating point and the released ramps
+    point = operating_point(folder / "operating_point.txt")
+    current, threshold = point["current"], point["vth"]
+    ramps = ramp_runs(folder, threshold, current)
+    spectra = Spectra(folder)
+
+    # estimate at every coarse code
+    found = {}
+    for coarse, (ramp_current, slope) in sorted(ramps.items()):
+        found[coarse] = estimate_at(spectra, current, threshold, ramp_current, slope)
+
+    # keep the worst
+    worst = max(found, key=lambda coarse: found[coarse][0]["period_jitter_ns"])
+    figures, dominant, device = found[worst]
+    figures = {"coarse": worst, **figures}
+    for coarse, (each, _, _) in found.items():
+        figures[f"period_jitter_coarse{coarse}_ns"] = each["period_jitter_ns"]
+    return figures, dominant, device
 
 
 def main(argv=None):
