@@ -491,10 +491,10 @@ def spice_number(text):
 def startup_wave(folder, corner):
     """Time, clk, en and the ramps (when written) of the start-up run, from its deck and waveform."""
     folder = Path(folder)
-    deck = read_text(folder / "run.sp")
+    deck = read_text(folder / "osc_start.sp")
     written = WRDATA.findall(deck)
     if len(written) != 1:
-        raise DatasheetError(f"{folder / 'run.sp'}: {len(written)} wrdata lines for osc_start.txt, expected one")
+        raise DatasheetError(f"{folder / 'osc_start.sp'}: {len(written)} wrdata lines for osc_start.txt, expected one")
     vectors = [name.lower() for name in written[0].split()]
     try:
         time, columns = read(folder / "osc_start.txt", len(vectors))
@@ -502,14 +502,14 @@ def startup_wave(folder, corner):
         raise DatasheetError(str(error)) from None
     wave = dict(zip(vectors, columns))
     if "v(clk)" not in wave:
-        raise DatasheetError(f"{folder / 'run.sp'}: the deck does not write v(clk)")
+        raise DatasheetError(f"{folder / 'osc_start.sp'}: the deck does not write v(clk)")
 
     # Rebuild en from its source in the deck when the deck does not write it
     enable = wave.get("v(en)")
     if enable is None:
         source = ENABLE_SOURCE.findall(deck)
         if len(source) != 1:
-            raise DatasheetError(f"{folder / 'run.sp'}: neither v(en) nor one enable source 'ben en_src' to rebuild it from")
+            raise DatasheetError(f"{folder / 'osc_start.sp'}: neither v(en) nor one enable source 'ben en_src' to rebuild it from")
         delay, edge = (spice_number(text) for text in source[0])
         enable = corner.vdd * ((time - delay) / edge).clip(0, 1)
     ramps = [wave[name] for name in ("v(xdut.ich1)", "v(xdut.ich2)") if name in wave]

@@ -372,7 +372,7 @@ wrdata osc_start.txt v(clk) v(xdut.rst1) v(xdut.rst2)
 
 def startup_folder(folder, deck=START_DECK):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck)
+    (folder / "osc_start.sp").write_text(deck)
     halves = [1.2e-6] + [0.5e-6] * 13
     time, value = clock(toggles(halves), 8e-6, step=1e-9)
     on = value > 0.9

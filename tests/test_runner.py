@@ -76,8 +76,8 @@ def test_deck_includes_header_netlist_and_testbench(tmp_path):
     assert ".options reltol=1e-4 trtol=1 num_threads=1" in lines
     body = lines[lines.index(".control") + 1:lines.index(".endc")]
     assert body == ["alter vcode dc = 5", "alter vcoarse dc = 1", "alter vdd dc = 1.62", "option temp = -40",
-                    *runner.counted_transient(0.81), "wrdata w.txt v(clk) v(xdut.rst1) v(xdut.rst2)"]
-    assert "stop when v(clk) > 0.81" in body and "tran 5n 16u" in body
+                    *runner.settled_transient(0.81), "wrdata w.txt v(clk) v(xdut.rst1) v(xdut.rst2)"]
+    assert "set level = 0.81" in body and "tran 5n 32u" in body
     body = control(5, 1.62, -40, tmp_path / "w.txt", coarse=3)
     assert body[1] == "alter vcoarse dc = 3"
 
@@ -257,8 +257,8 @@ def test_trim_range_fails_when_a_run_fails(bench, monkeypatch, capsys):
     assert "exited with 1" in captured.err and not figures(captured.out)
 
 
-CLOCK_DECK = """* counted transient on a known clock
-vclk clk 0 pulse(0 1.8 {delay} 1n 1n 499n 1u {pulses})
+CLOCK_DECK = """* settled transient on a known clock
+vclk clk 0 pulse(0 1.8 0.2u 1n 1n {width} {period} {pulses})
 rload clk 0 1k
 .options num_threads=1
 .control
@@ -269,17 +269,63 @@ wrdata clock.txt v(clk)
 """
 
 
-@pytest.mark.parametrize("rises, pulses, last", [(3, 0, 2.2e-6), (5, 0, 4.2e-6), (5, 2, 20e-6)])
-def test_counted_transient_halts_at_the_rising_edge(tmp_path, rises, pulses, last):
-    # the clock rises at 0.2 us and every 1 us after; a clock that stops runs on to the limit
-    control = "\n".join(runner.counted_transient(0.9, rises, "20u"))
-    (tmp_path / "clock.sp").write_text(CLOCK_DECK.format(delay="0.2u", pulses=pulses or "", control=control))
+def clock_run(folder, control, period="1u", width="499n", pulses=""):
+    (folder / "clock.sp").write_text(CLOCK_DECK.format(period=period, width=width, pulses=pulses, control="\n".join(control)))
+    done = subprocess.run(["ngspice", "-b", "clock.sp"], cwd=folder, capture_output=True, text=True, check=True)
+    assert "Error" not in done.stdout + done.stderr
+    time, (clock,) = read(folder / "clock.txt", 1)
+    return time, crossings(time, clock, 0.9, "rise")
+
+
+@pytest.mark.parametrize("least, last", [(3, 2.2e-6), (5, 4.2e-6)])
+def test_settled_transient_halts_at_the_least_rising_edge_of_a_steady_clock(tmp_path, least, last):
+    # the clock rises at 0.2 us and every 1 us after
+    time, rises = clock_run(tmp_path, runner.settled_transient(0.9, least, 8, 1e-4, "20u"))
+    assert time[-1] == pytest.approx(last, abs=2e-9)
+    assert len(rises) == least
+
+
+def test_settled_transient_waits_for_the_periods_to_agree(tmp_path):
+    # a source whose periods are 1, 0.9 and then 0.8 us
+    control = runner.settled_transient(0.9, 3, 10, 1e-4, "20u")
+    deck = CLOCK_DECK.replace("vclk clk 0 pulse(0 1.8 0.2u 1n 1n {width} {period} {pulses})",
+                              "vclk clk 0 pwl(0 0 {points})")
+    points = []
+    edges = [0.2e-6, 1.2e-6] + [2.1e-6 + 0.8e-6 * count for count in range(12)]
+    for edge in edges:
+        points += [edge, 0.0, edge + 1e-9, 1.8, edge + 0.4e-6, 1.8, edge + 0.4e-6 + 1e-9, 0.0]
+    (tmp_path / "clock.sp").write_text(deck.format(points=" ".join(f"{value:.6g}" for value in points),
+                                                   control="\n".join(control)))
     subprocess.run(["ngspice", "-b", "clock.sp"], cwd=tmp_path, capture_output=True, check=True)
     time, (clock,) = read(tmp_path / "clock.txt", 1)
-    assert time[-1] == pytest.approx(last, abs=2e-9)
-    assert len(crossings(time, clock, 0.9, "rise")) == (rises if not pulses else pulses)
+    rises = crossings(time, clock, 0.9, "rise")
+    # three rises would do for a steady clock; here the run waits for two equal periods of 0.8 us
+    assert len(rises) == 5
+    assert rises[-1] - rises[-2] == pytest.approx(0.8e-6, rel=1e-4)
 
 
-def test_counted_transient_needs_an_edge():
+def test_settled_transient_runs_to_its_limit_when_the_clock_stops(tmp_path):
+    time, rises = clock_run(tmp_path, runner.settled_transient(0.9, 5, 8, 1e-4, "20u"), pulses=2)
+    assert time[-1] == pytest.approx(20e-6, abs=1e-9)
+    assert len(rises) == 2
+
+
+def test_settled_transient_stops_after_its_most_rising_edges(tmp_path):
+    # a period that keeps growing never settles, so the run halts at the eighth rising edge
+    control = runner.settled_transient(0.9, 3, 8, 1e-6, "40u")
+    deck = CLOCK_DECK.replace("vclk clk 0 pulse(0 1.8 0.2u 1n 1n {width} {period} {pulses})", "vclk clk 0 pwl(0 0 {points})")
+    points, edge = [], 0.2e-6
+    for count in range(12):
+        points += [edge, 0.0, edge + 1e-9, 1.8, edge + 0.3e-6, 1.8, edge + 0.3e-6 + 1e-9, 0.0]
+        edge += 1e-6 * (1 + 0.01 * count)
+    (tmp_path / "clock.sp").write_text(deck.format(points=" ".join(f"{value:.6g}" for value in points),
+                                                   control="\n".join(control)))
+    subprocess.run(["ngspice", "-b", "clock.sp"], cwd=tmp_path, capture_output=True, check=True)
+    time, (clock,) = read(tmp_path / "clock.txt", 1)
+    assert len(crossings(time, clock, 0.9, "rise")) == 8
+
+
+@pytest.mark.parametrize("least, most", [(2, 8), (6, 5)])
+def test_settled_transient_needs_sensible_counts(least, most):
     with pytest.raises(ValueError):
-        runner.counted_transient(0.9, 0)
+        runner.settled_transient(0.9, least, most)

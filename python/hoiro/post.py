@@ -11,7 +11,7 @@ import numpy as np
 from . import cli
 from .waveform import CircuitError, MeasureError, check_alternation, check_running, crossings, read, settled_frequency
 
-SETTLED = 5e-4
+SETTLED = 1e-4
 ENABLE = 20e-9
 RAMP_END = 5e-6
 

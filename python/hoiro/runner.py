@@ -13,10 +13,13 @@ ROOT = Path(__file__).resolve().parents[2]
 TESTBENCH = ROOT / "benches" / "oscillator.inc"
 OPTIONS = "reltol=1e-4 trtol=1 num_threads=1"
 
-# Each run halts at the clock's fifth rising edge, which leaves three settled periods after the
-# first, and runs to LIMIT only when the clock stops, which the measurement then refuses.
-RISES = 5
-LIMIT = "16u"
+# Each run halts once the clock has risen LEAST times and its last two periods agree within
+# SETTLING, or after MOST rising edges. It runs on to LIMIT only when the clock stops, which
+# the measurement then refuses.
+LEAST = 4
+MOST = 16
+SETTLING = 5e-5
+LIMIT = "32u"
 
 # ngspice takes the print step as its largest time step when none is given. 5 ns lets the ramps
 # run in long steps while the edges set their own, and the frequencies agree with 1 ns steps
@@ -113,24 +116,29 @@ def deck(header, netlist, control):
         ""])
 
 
-def counted_transient(level, rises=RISES, limit=LIMIT):
-    """Control lines of a transient that halts once v(clk) has risen `rises` times, or runs on to `limit`.
+def settled_transient(level, least=LEAST, most=MOST, settling=SETTLING, limit=LIMIT):
+    """Control lines of a transient that halts once the clock has settled, or runs on to `limit`.
 
-    Each halt is an ngspice breakpoint on the clock's level, so the run resumes exactly where it
-    paused and the waveform is the one an uninterrupted run would give.
+    Each halt is an ngspice breakpoint on v(clk) crossing `level`, so the run resumes exactly where
+    it paused and the waveform is the one an uninterrupted run would give. After `least` rising
+    edges the run halts as soon as the last two periods agree within `settling`, and after `most`
+    edges in any case.
     """
-    if rises < 1:
-        raise ValueError(f"a transient must wait for at least one rising edge, not {rises}")
-    return ["set rises = 1", f"stop when v(clk) > {level:g}", f"tran {STEP} {limit}",
-            f"while $rises < {rises}",
-            "  delete all", f"  stop when v(clk) < {level:g}", "  resume",
-            "  delete all", f"  stop when v(clk) > {level:g}", "  resume",
-            "  let rises = $rises + 1", '  set rises = "$&rises"',
+    if not 2 < least <= most:
+        raise ValueError(f"a settled transient needs 2 < least <= most, not {least} and {most}")
+    return ["set level = " + f"{level:g}", "stop when v(clk) > $level", f"tran {STEP} {limit}",
+            "let rises = 1", "let last = time[length(time) - 1]", "let period = 1", "let change = 1",
+            f"while (rises < {least}) or ((change > {settling:g}) and (rises < {most}))",
+            "  delete all", "  stop when v(clk) < $level", "  resume",
+            "  delete all", "  stop when v(clk) > $level", "  resume",
+            "  let now = time[length(time) - 1]", "  let change = abs((now - last) / (period + 1e-18) - 1)",
+            "  let period = now - last", "  let last = now", "  let rises = rises + 1",
             "end", "delete all"]
 
 
-def control(code, vdd, temp, waveform, coarse=NOMINAL_COARSE, rises=RISES):
-    """Run one transient at a trim code, coarse code, supply and temperature, and write the clock and both resets."""
+def control(code, vdd, temp, waveform, coarse=NOMINAL_COARSE, vectors=()):
+    """Run one transient at a trim code, coarse code, supply and temperature, and write the clock, both resets
+    and any further vectors."""
     if code not in CODES:
         raise ValueError(f"trim code {code} is outside 0 to 127")
     if coarse not in COARSE_CODES:
@@ -138,8 +146,8 @@ def control(code, vdd, temp, waveform, coarse=NOMINAL_COARSE, rises=RISES):
     lines = [f"alter vcode dc = {code}", f"alter vcoarse dc = {coarse}", f"alter vdd dc = {vdd:g}"]
     if temp is not None:
         lines.append(f"option temp = {temp:g}")
-    lines += counted_transient(vdd / 2, rises)
-    lines.append(f"wrdata {waveform.name} v(clk) v(xdut.rst1) v(xdut.rst2)")
+    lines += settled_transient(vdd / 2)
+    lines.append(" ".join([f"wrdata {waveform.name} v(clk) v(xdut.rst1) v(xdut.rst2)", *vectors]))
     return lines
 
 
@@ -155,8 +163,14 @@ def check_log(text, temp, log):
         raise SimulationError(f"{log}: the analysis ran at {temperatures[-1]:g} C, not {temp:g} C")
 
 
-def simulate(setting, name, code, vdd=None, temp=None, netlist=None, coarse=NOMINAL_COARSE, rises=RISES):
-    """Settled frequency of one transient, by default at the corner's own supply and temperature.
+def simulate(setting, name, code, vdd=None, temp=None, netlist=None, coarse=NOMINAL_COARSE):
+    """Settled frequency of one transient, by default at the corner's own supply and temperature."""
+    found = transient(setting, name, code, vdd, temp, netlist, coarse)
+    return Run(oscillator(found.waveform, found.vdd / 2), found.waveform, found.vdd, found.temp)
+
+
+def transient(setting, name, code, vdd=None, temp=None, netlist=None, coarse=NOMINAL_COARSE, vectors=()):
+    """Run one transient and check its log. The Run holds no frequency.
 
     A temperature other than the corner's is set by `option temp` in the control section, because
     the header holds its own `.temp`.
@@ -165,7 +179,7 @@ def simulate(setting, name, code, vdd=None, temp=None, netlist=None, coarse=NOMI
     celsius = setting.temp if temp is None else temp
     waveform, source, log = (setting.folder / f"{name}{suffix}" for suffix in (".txt", ".sp", ".log"))
     waveform.unlink(missing_ok=True)
-    source.write_text(deck(setting.header, netlist or setting.netlist, control(code, vdd, temp, waveform, coarse, rises)))
+    source.write_text(deck(setting.header, netlist or setting.netlist, control(code, vdd, temp, waveform, coarse, vectors)))
 
     # Write no .spiceinit in the run folder. ngspice would read it in place of the one that
     # SPICE_USERINIT_DIR names, which selects the kit's compatibility mode.
@@ -178,4 +192,4 @@ def simulate(setting, name, code, vdd=None, temp=None, netlist=None, coarse=NOMI
     if done.returncode != 0:
         raise SimulationError(f"{log}: ngspice exited with {done.returncode}")
     check_log(log.read_text(errors="replace"), celsius, log)
-    return Run(oscillator(waveform, vdd / 2), waveform, vdd, celsius)
+    return Run(math.nan, waveform, vdd, celsius)

@@ -1,33 +1,0 @@
-* HOIRO temperature drift at trim codes 0 and 127
-.include benches/oscillator.inc
-.csparam level={vdd / 2}
-
-.control
-set level = "$&level"
-foreach setting 0 127
-  alter vcode dc = $setting
-  foreach celsius -40 27 125
-    option temp = $celsius
-
-    * run until clk has risen five times, or to 16 us if it stops
-    set rises = 1
-    stop when v(clk) > $level
-    tran 5n 16u
-    while $rises < 5
-      delete all
-      stop when v(clk) < $level
-      resume
-      delete all
-      stop when v(clk) > $level
-      resume
-      let rises = $rises + 1
-      set rises = "$&rises"
-    end
-    delete all
-
-    wrdata osc_c{$setting}_t{$celsius}.txt v(clk) v(xdut.rst1) v(xdut.rst2)
-  end
-end
-.endc
-
-.end
