@@ -81,7 +81,7 @@ signoff: netlist
 	signoff run $(CONFIG)
 
 # Shortest bench of each block at the crossings of the ranges, one run folder each
-CROSSINGS := ss_cold_hv ff_hot_lv ss_rc_low ff_rc_high
+CROSSINGS := ss_cold_hv ff_hot_lv ss_rc_low ff_rc_high ff_cold_hv ff_cold_hv_rc_low
 CROSSING_BENCHES := trim loop comparator_delay comparator_tail startup powerup
 
 crossings: netlist

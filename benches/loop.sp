@@ -38,7 +38,7 @@ rtb4 tb4_src tb4 1k
 rtb5 tb5_src tb5 1k
 rtb6 tb6_src tb6 1k
 
-* reference path as in the oscillator, with sense taken apart from rs
+* reference path as in the oscillator, with sense taken apart from rs for the injection
 xdivider en_b t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 vdd 0 vth vi hoiro_divider
 xv2i en en_b vi sense vdd 0 rs pcas hoiro_v2i
 xtrimres t0 t1 t2 t3 t4 t5 t6 rs 0 hoiro_trimres
@@ -63,12 +63,14 @@ cw_pbias pbias 0 25f
 cw_pcas pcas 0 25f
 cw_cmp cmp 0 5f
 
-* loop break: closed at DC through the inductor, driven at sense for AC
-* The input pair's gate no longer loads rs here, which leaves the margins up to 2.3 deg and
-* up to 2.2 dB above a double-injection measurement of the closed loop.
-lbreak rs sense 1G
-cbreak inject sense 1
-vinject inject 0 dc 0 ac 1
+* loop break at the input pair's gate, by double injection
+* The loop stays closed through vinject, so the gate of the input pair keeps loading rs. A
+* voltage and a current injection at one point give the loop gain exactly, T = (Tv Ti - 1) /
+* (Tv + Ti + 2) with Tv = -v(rs)/v(inject) and Ti = i(vinject)/i(vgate). A replica gate on rs
+* would miss the pair's coupling to its tail and to the OTA output, which move with the loop.
+vinject inject rs dc 0 ac 0
+vgate inject sense dc 0
+iinject 0 inject dc 0 ac 0
 
 .control
 * keep the supply as a string, for the phase sources
@@ -104,9 +106,16 @@ foreach phase 0 1
     echo "operating point at code $code, phase $name: vi $&vi_mv mV, rs - vi $&offset_mv mV"
     wrdata loop_op_code{$code}{$suffix}.txt v(vi) v(rs) v(sense)
 
-    * sweep the loop gain
+    * inject a voltage, then a current
+    alter @vinject[acmag] = 1
+    alter @iinject[acmag] = 0
     ac dec 50 1 20g
-    wrdata loop_code{$code}{$suffix}.txt v(rs) v(sense)
+    wrdata loop_code{$code}{$suffix}.txt v(rs) v(inject)
+    alter @vinject[acmag] = 0
+    alter @iinject[acmag] = 1
+    ac dec 50 1 20g
+    wrdata loop_current_code{$code}{$suffix}.txt i(vinject) i(vgate)
+    alter @iinject[acmag] = 0
   end
 end
 .endc

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from hoiro.loop import main, margins, read_response
+from hoiro.loop import combine, main, margins, read_response
 from hoiro.waveform import MeasureError
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
@@ -9,8 +9,9 @@ CASES = __import__("pathlib").Path(__file__).parent / "cases"
 # the bench's sweep, 1 Hz to 20 GHz at 50 points a decade
 FREQUENCY = np.logspace(0, np.log10(20e9), int(round(50 * np.log10(20e9))) + 1)
 
-# test signal as it reaches sense, not exactly 1 so that the division by v(sense) is exercised
-SENSE = 0.98 * np.exp(0.01j)
+# test signals at the injection point, not exactly 1 so that the divisions are exercised
+INJECT = 0.98 * np.exp(0.01j)
+LOAD_CURRENT = 0.31 * np.exp(-0.2j)
 
 
 def poles(gain, *corners):
@@ -21,13 +22,24 @@ def poles(gain, *corners):
     return response
 
 
-def write_ac(path, loop_gain, sense=SENSE):
-    """Write v(rs) and v(sense) in the ngspice wrdata layout of two complex vectors."""
-    rs = -loop_gain * sense
-    sense = np.broadcast_to(sense, rs.shape)
-    rows = np.column_stack([FREQUENCY, rs.real, rs.imag, FREQUENCY, sense.real, sense.imag])
-    np.savetxt(path, rows, fmt="%.10e")
-    return path
+# the follower's 2 kohm against the input pair's 1.7 pF gate, Zs/Zl = s Rs Cg
+GATE_LOAD = 2j * np.pi * FREQUENCY * 2e3 * 1.7e-12
+
+
+def injections(loop_gain, load=GATE_LOAD):
+    """Voltage and current injection ratios Tv and Ti of a loop gain T with Zs/Zl = load."""
+    return loop_gain * (1 + load) + load, loop_gain * (1 + 1 / load) + 1 / load
+
+
+def write_injections(voltage_path, current_path, loop_gain, load=GATE_LOAD):
+    """Write v(rs), v(inject) and i(vinject), i(vgate) in the ngspice wrdata layout of two complex vectors."""
+    voltage_gain, current_gain = injections(loop_gain, load)
+    for path, first, second in ((voltage_path, -voltage_gain * INJECT, INJECT),
+                                (current_path, current_gain * LOAD_CURRENT, LOAD_CURRENT)):
+        second = np.broadcast_to(second, first.shape)
+        rows = np.column_stack([FREQUENCY, first.real, first.imag, FREQUENCY, second.real, second.imag])
+        np.savetxt(path, rows, fmt="%.10e")
+    return voltage_path, current_path
 
 
 def write_op(path, vi=0.0915, rs=0.0914):
@@ -41,7 +53,7 @@ def write_run(folder, code0, code127, phase_b=None):
     phase_b = phase_b or (code0, code127)
     for tag, loops in (("", (code0, code127)), ("_phase_b", phase_b)):
         for code, loop_gain in zip((0, 127), loops):
-            write_ac(folder / f"loop_code{code}{tag}.txt", loop_gain)
+            write_injections(folder / f"loop_code{code}{tag}.txt", folder / f"loop_current_code{code}{tag}.txt", loop_gain)
             write_op(folder / f"loop_op_code{code}{tag}.txt")
     return folder
 
@@ -101,10 +113,50 @@ def test_frequency_scale_error_is_caught():
 
 
 def test_bench_files_round_trip(tmp_path):
-    path = write_ac(tmp_path / "loop_code0.txt", THREE_POLE["loop_gain"])
-    frequency, loop_gain = read_response(path)
+    paths = write_injections(tmp_path / "loop_code0.txt", tmp_path / "loop_current_code0.txt", THREE_POLE["loop_gain"])
+    frequency, loop_gain = read_response(*paths)
     assert np.allclose(frequency, FREQUENCY)
     assert np.allclose(loop_gain, THREE_POLE["loop_gain"], rtol=1e-8)
+
+
+def test_double_injection_of_known_numbers():
+    # T = 10 with Zs/Zl = 0.5 gives Tv = 15.5 and Ti = 32, so (496 - 1) / 49.5 = 10
+    assert combine(np.array([15.5]), np.array([32.0]))[0] == pytest.approx(10.0, rel=1e-12)
+
+    # a doubled or reversed current ratio gives 12.16 or 34.28 in its place
+    assert combine(np.array([15.5]), np.array([64.0]))[0] == pytest.approx(991 / 81.5, rel=1e-12)
+    assert combine(np.array([15.5]), np.array([-32.0]))[0] == pytest.approx(497 / 14.5, rel=1e-12)
+
+
+@pytest.mark.parametrize("case", [THREE_POLE, THREE_POLE_NEAR, POLE_NEAR_UNITY])
+def test_double_injection_recovers_a_loaded_loop(case):
+    print("checking that the gate load leaves the recovered margins unchanged")
+    voltage_gain, current_gain = injections(case["loop_gain"])
+    found = margins(FREQUENCY, combine(voltage_gain, current_gain))
+    assert found["pm_deg"] == pytest.approx(case["pm"], abs=0.1)
+    assert found["gm_db"] == pytest.approx(case["gm"], abs=0.05)
+
+    # the voltage ratio alone carries the load and misses the gain margin
+    alone = margins(FREQUENCY, voltage_gain)
+    assert abs(alone["gm_db"] - case["gm"]) > 1.0
+
+
+def test_double_injection_catches_a_doubled_or_reversed_current():
+    voltage_gain, current_gain = injections(THREE_POLE["loop_gain"])
+    for wrong in (2 * current_gain, -current_gain, 1 / current_gain):
+        recovered = combine(voltage_gain, wrong)
+        assert np.max(np.abs(recovered / THREE_POLE["loop_gain"] - 1)) > 0.1
+
+
+def test_swapped_current_columns_fail_the_known_answer(tmp_path, capsys):
+    print("checking that i(vinject) and i(vgate) in swapped columns do not give the known margins")
+    write_run(tmp_path, THREE_POLE["loop_gain"], THREE_POLE["loop_gain"])
+    for path in tmp_path.glob("loop_current_code*.txt"):
+        data = np.loadtxt(path)
+        np.savetxt(path, data[:, [3, 4, 5, 0, 1, 2]], fmt="%.10e")
+    status = main(["--dir", str(tmp_path)])
+    output = capsys.readouterr().out
+    assert status != 0 or abs(figures(output)["phase_margin_deg"] - THREE_POLE["pm"]) > 1.0
 
 
 def test_positive_feedback_fails():
@@ -213,3 +265,36 @@ def test_converter_that_does_not_regulate_in_phase_b_fails(tmp_path, capsys):
     write_op(tmp_path / "loop_op_code127_phase_b.txt", vi=0.125, rs=0.119)
     assert main(["--dir", str(tmp_path)]) != 0
     assert "phase b: rs is -6.00 mV from vi" in capsys.readouterr().err
+
+
+def test_missing_current_injection_fails(tmp_path, capsys):
+    write_run(tmp_path, THREE_POLE["loop_gain"], THREE_POLE["loop_gain"])
+    (tmp_path / "loop_current_code127_phase_b.txt").unlink()
+    assert main(["--dir", str(tmp_path)]) != 0
+    assert "loop_current_code127_phase_b.txt: no such file" in capsys.readouterr().err
+
+
+def test_garbled_current_injection_fails(tmp_path, capsys):
+    write_run(tmp_path, THREE_POLE["loop_gain"], THREE_POLE["loop_gain"])
+    (tmp_path / "loop_current_code0.txt").write_text((CASES / "garbled_loop_ac.txt").read_text())
+    assert main(["--dir", str(tmp_path)]) != 0
+    assert "not a row of numbers" in capsys.readouterr().err
+
+
+def test_current_injection_on_other_frequencies_fails(tmp_path, capsys):
+    write_run(tmp_path, THREE_POLE["loop_gain"], THREE_POLE["loop_gain"])
+    path = tmp_path / "loop_current_code0.txt"
+    data = np.loadtxt(path)[::2]
+    np.savetxt(path, data, fmt="%.10e")
+    assert main(["--dir", str(tmp_path)]) != 0
+    assert "the frequencies differ" in capsys.readouterr().err
+
+
+def test_current_that_never_reaches_the_gate_fails(tmp_path, capsys):
+    write_run(tmp_path, THREE_POLE["loop_gain"], THREE_POLE["loop_gain"])
+    path = tmp_path / "loop_current_code127.txt"
+    data = np.loadtxt(path)
+    data[:, 4:6] = 0
+    np.savetxt(path, data, fmt="%.10e")
+    assert main(["--dir", str(tmp_path)]) != 0
+    assert "i(vgate) is zero" in capsys.readouterr().err

@@ -51,16 +51,33 @@ def read_columns(path, vectors, complex_values=True):
     return scale, [data[:, 2 * index + 1] for index in range(vectors)]
 
 
-def read_response(path):
-    """Frequency and the loop gain T = -v(rs)/v(sense) from one AC file."""
-    frequency, (rs, sense) = read_columns(path, 2)
+def read_injection(path, what):
+    """Frequency and the two complex vectors of one AC file, checked for a usable sweep."""
+    frequency, (first, second) = read_columns(path, 2)
     if len(frequency) < 10:
         raise MeasureError(f"{path}: only {len(frequency)} frequencies")
     if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
         raise MeasureError(f"{path}: the frequencies are not positive and rising")
-    if np.any(sense == 0):
-        raise MeasureError(f"{path}: v(sense) is zero, so the test signal did not reach the loop")
-    return frequency, -rs / sense
+    if np.any(second == 0):
+        raise MeasureError(f"{path}: {what} is zero, so the test signal did not reach the loop")
+    return frequency, first, second
+
+
+def combine(voltage_gain, current_gain):
+    """Loop gain from the voltage and current injection ratios, T = (Tv Ti - 1) / (Tv + Ti + 2)."""
+    denominator = voltage_gain + current_gain + 2
+    if np.any(denominator == 0):
+        raise MeasureError("Tv + Ti + 2 is zero, so the two injections do not describe one loop")
+    return (voltage_gain * current_gain - 1) / denominator
+
+
+def read_response(voltage_path, current_path):
+    """Frequency and the loop gain T from the voltage and current injection files of one run."""
+    frequency, rs, inject = read_injection(voltage_path, "v(inject)")
+    current_frequency, driver, load = read_injection(current_path, "i(vgate)")
+    if len(current_frequency) != len(frequency) or not np.allclose(current_frequency, frequency, rtol=1e-9, atol=0):
+        raise MeasureError(f"{current_path}: the frequencies differ from those of {voltage_path}")
+    return frequency, combine(-rs / inject, driver / load)
 
 
 def read_operating_point(path):
@@ -137,7 +154,7 @@ def analyse(folder):
                 raise MeasureError(f"code {code}, phase {phase}: rs is {offset_mv:.2f} mV from vi, so the converter does not regulate")
 
             # measure the loop gain
-            frequency, gain = read_response(folder / f"loop_code{code}{tag}.txt")
+            frequency, gain = read_response(folder / f"loop_code{code}{tag}.txt", folder / f"loop_current_code{code}{tag}.txt")
             figures = margins(frequency, gain, f"code {code}, phase {phase}")
             print(f"dc_gain_code{code}{tag}_db = {figures['dc_gain_db']:.3f}")
             print(f"ugf_code{code}{tag}_mhz = {figures['ugf_hz'] / 1e6:.5f}")

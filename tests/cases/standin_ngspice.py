@@ -24,7 +24,7 @@ def main():
             print(f"Error: Could not find include file {path}")
             return 1
     # Reference sweep over every code: current follows the trim law, the threshold is fixed
-    if re.search(r"^dc vcode_ref 0 127 1", deck, re.MULTILINE):
+    if re.search(r"^dc vcode_ref 0 127 ", deck, re.MULTILINE):
         f0 = float(os.environ.get("STANDIN_F0", "1e6"))
         with open("sweep.txt", "w") as stream:
             for code in range(128):
