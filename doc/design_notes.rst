@@ -1113,3 +1113,395 @@ With the earlier trim resistor the largest error over the range was 1.590, 1.712
 of 39b178e). With the final design that row gives 1.632% (CI run of 034df09). ``make
 logic-sweep`` (400 parts drawn over the trim law, seed 7919, 2026-12-23) had
 no miss.
+
+Fourth revision
+===============
+
+The notes below record the repair of the measurements and of the sign-off's run time. Every
+run was made on 2026-12-24 with ``signoff sim`` on the netlists that the sign-off simulates,
+on a machine shared with other runs, unless a note says otherwise.
+
+A clock that stops is measured as a running oscillator
+------------------------------------------------------
+
+The whole-oscillator measurements looked only at the last rising edges. A 1 MHz clock that
+stops at 5.5 us of an 8 us run measured 1.000000 MHz, and a start-up waveform that stops at
+4.1 us of a 10 us run gave a first period of 1.08 us and passed. A clock that stalls late in
+a run would have been reported as a working oscillator.
+
+Every whole-oscillator measurement now calls one check in ``python/hoiro/waveform.py``
+(``check_running``). The clock's last edge, rising or falling, must lie within 1.5 half
+periods of the end of the run, the half period being half the last full period. A clock that
+fails the check raises a circuit failure, so a plain bench prints its figures as nan and its
+row fails. The check is called by the settled frequency, the alternation check, the first
+period, the mean current and the half periods of the mismatch bench, so it covers every bench
+that measures the whole oscillator (startup, current, drift, supply, powerup, supply_ends,
+drift_ends, trim, trimmed, fullrange, split, mismatch, model) and the start-up plot of the
+datasheet.
+
+Each plain bench that uses the check still gives its figure, equal to that of the CI run of
+034df09 (``signoff sim`` at tt, 2026-12-24):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure at tt
+   * - startup
+     - 2.618 us
+   * - current
+     - 52.246 uA
+   * - drift
+     - 1.531 %
+   * - supply
+     - 0.2929 %
+   * - powerup
+     - 1.6026 us
+   * - supply_ends
+     - 0.4566 %
+   * - drift_ends
+     - 1.7413 %
+
+In those runs the time from the last clock edge to the end of the run was at most 0.99 half
+periods (drift, supply and current at 27 C and 1.8 V, 8 us runs), against the 1.5 allowed.
+
+Corner supply of the plain benches
+----------------------------------
+
+``python/hoiro/post.py`` took 1.8 V when SIGNOFF_VDD was missing, so a bench run outside
+``signoff`` at another corner would have been measured at the wrong level without notice.
+A missing, empty, non-numeric or non-positive SIGNOFF_VDD now stops the measurement with a
+message that names the variable. ``python/hoiro/decks.py`` uses the same reading.
+
+Jitter estimate at the corner's own capacitance
+-----------------------------------------------
+
+The jitter estimate used C = 7.7 pF (coarse code 1 and the ramp node's share) at every
+corner, while the MIM corner moves the capacitors by about 11% and the coarse code that the
+trim procedure picks is 1, 0 and 3 at tt, ss_cold and ff_hot. The jitter bench now releases
+a ramp on the real hoiro_caps at each coarse code, with the reference path at code 64 and
+the comparator and the logic's gate as loads. The estimate takes the slope s between vth/4
+and 3 vth/4, and C = I / s with I the current through a probe between the reference path
+and the capacitors in the same run. The probe misses the wire and the mirror's drain on its
+other side, 60 to 70 fF, so each ramp current lies about 1% below the operating point's and
+C is that of the node beyond the probe. The slope, which sets the half period and the
+comparator and threshold terms, includes it.
+
+The estimate is made at each of the four coarse codes, and the row gives the largest. Every
+term grows with C, and a part's coarse code at a corner depends on its resistors, so the
+largest holds whichever code the procedure picks and needs no trim search. It is coarse
+code 3 at every corner. At tt and ss_cold coarse code 3 runs well below 1 MHz at code 64, so
+there the bound overstates the jitter of a trimmed part. Each code's estimate is printed
+(``period_jitter_coarse0_ns`` to ``period_jitter_coarse3_ns``).
+
+.. list-table:: Period jitter estimate, ns rms (jitter bench, 2026-12-24)
+   :header-rows: 1
+
+   * - Corner
+     - Before (7.7 pF)
+     - Coarse 0
+     - Coarse 1
+     - Coarse 2
+     - Coarse 3 (row)
+     - At the procedure's coarse code
+   * - tt
+     - 0.573
+     - 0.524
+     - 0.577
+     - 0.629
+     - 0.681
+     - 0.577 (coarse 1)
+   * - ss_cold
+     - 0.742
+     - 0.731
+     - 0.808
+     - 0.883
+     - 0.958
+     - 0.731 (coarse 0)
+   * - ff_hot
+     - 0.725
+     - 0.594
+     - 0.667
+     - 0.740
+     - 0.813
+     - 0.813 (coarse 3)
+
+The ramp capacitance beyond the probe was 6.71, 7.71, 8.72 and 9.72 pF at tt, 7.47 to
+10.86 pF at ss_cold and 6.04 to 8.70 pF at ff_hot over coarse codes 0 to 3. The row stays met
+at every corner. At ss_cold it has 4% in hand (0.958 ns against 1 ns), where the fixed
+capacitance gave 26%. At ff_hot the fixed capacitance had understated the estimate at the
+coarse code that the procedure picks (0.725 against 0.813 ns).
+
+Reference sweep at fast devices and low temperature
+---------------------------------------------------
+
+At ff, -40 C and 1.98 V the DC sweep of ``benches/trim_sweep.sp`` stopped at code 1 with
+"timestep too small" on a junction diode of the divider's res_generic_nd, and the trim bench
+gave no figure. This happened with high passives (after 119 s of CPU) and with low
+passives (after 783 s), in study runs of the old deck (``signoff sim``, 2026-12-24). Both
+cases are now crossings in ``benches/crossings.toml``, ff_cold_hv with high passives and
+ff_cold_hv_rc_low with low passives, and ``make crossings`` runs them.
+
+Two causes were found. The deck decoded the bits with floor() sources, so every switch
+gate jumped by the whole supply from one code to the next. Source stepping, the last
+fallback of ngspice, scales vcode_ref with the supplies, so the decoder jumped inside source
+stepping as well, and source stepping failed at code 1. The second cause lies in the kit's
+models. With ff devices at 0 C and below, an nfet_01v8 of 0.15 um length and about 5 um
+finger width that is fully on and carries a few uA (Vds under about 1 mV) defeats DC Newton
+at every point, however close the start. A single such switch into 20 kohm reproduces it.
+Steps of 20 uV still fail, and reltol up to 1e-2, itl2 up to 2000, gmin, gshunt, rshunt,
+KLU and dropping the HSPICE compatibility mode change nothing on that switch. The same
+device converges at 27 C, at longer lengths, at one finger of 1 um, and in a transient with
+the same steps.
+The divider's and the trim resistor's switches are all of this kind.
+
+Attempts, all at ff_cold_hv_rc_low unless named (study decks, ``signoff sim``, 2026-12-24):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Result
+   * - bits ramped linearly between integer codes, eight points a code, default stepping
+     - all 128 codes, but gmin and then source stepping at nearly every point, 401 s of CPU
+   * - the same with itl2 = 500, four or eight points a code
+     - gmin stepping at 430 of 509 points, 709 s at four points a code
+   * - a transient that steps the code between plateaus (tt)
+     - settles within 2 us, but wanders by 1.7e-6 of the DC current over the plateau
+   * - ramped bits, gmin stepping skipped, no .nodeset (tt)
+     - source stepping at 470 of 509 points, 81 s, and 2.5e-5 from the old sweep
+   * - ramped bits, four points a code, gmin stepping skipped (kept)
+     - all codes, source stepping at 435 of 509 points, 93 s
+
+The sweep now moves each bit linearly from its value at one code to its value at the next
+(a ``.func`` of the swept code, exact at integer codes) and runs four points a code, so that
+each point moves the switch gates by a quarter of the supply. The control section keeps the
+integer codes with vector indexing and writes ``sweep.txt`` as before (codes 0 to 127, ramp
+current, vth and vi), so the readers are unchanged. ``.options gminsteps=0`` sends a point
+that Newton cannot solve straight to source stepping, because gmin stepping fails on this
+circuit at every such point and costs three times as much. The .nodeset stays. Without it
+the first point lands loosely on the solution and most later points need source stepping
+even at tt. The stand-in ngspice of the tests now recognises the new dc line.
+
+At the corners the new sweep equals the old one within 1.2e-10 of the current, vth and vi
+at every code (tt, ss_cold, ff_hot, ff_hot_lv, ss_rc_low and ff_rc_high). At ss_cold_hv 13
+points fall back on source stepping, which converges to within reltol only, and the two
+sweeps differ by up to 1.5e-5 there (both from ``signoff sim``, 2026-12-24). User CPU of the
+sweep, on a machine shared with other runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Old sweep, s
+     - New sweep, s
+   * - tt
+     - 0.52
+     - 1.29
+   * - ss_cold
+     - 0.57
+     - 1.80
+   * - ff_hot
+     - 0.44
+     - 1.39
+   * - ss_cold_hv
+     - 0.68
+     - 2.81
+   * - ff_hot_lv
+     - 0.47
+     - 1.39
+   * - ss_rc_low
+     - 0.64
+     - 1.94
+   * - ff_rc_high
+     - 0.46
+     - 1.45
+   * - ff_cold_hv
+     - fails at code 1 after 119
+     - 89
+   * - ff_cold_hv_rc_low
+     - fails at code 1 after 783
+     - 93
+
+The trim bench now gives its figures at both new crossings (``signoff sim
+benches/crossings.toml trim``, 2026-12-24):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_cold_hv
+     - ff_cold_hv_rc_low
+   * - coarse code picked
+     - 0
+     - 3
+   * - f at code 0, MHz
+     - 0.6321
+     - 0.7804
+   * - f at code 127, MHz
+     - 1.2756
+     - 1.5714
+   * - largest step, % (code)
+     - 0.5808 (126)
+     - 0.5776 (126)
+
+The step of 0.5808% with high passives is the largest seen at any crossing, 3.2% inside the
+specification's 0.6%. Note that every point of these two sweeps is solved by source
+stepping. A sweep of eight points a code agreed with the one of four within 2.5e-6.
+
+Loop gain with the input pair's gate in place
+---------------------------------------------
+
+The loop bench broke the converter loop between rs and the input pair's gate with a 1 GH
+inductor and drove the gate from an ideal source through 1 F. The gate, 160/2 um, then no
+longer loaded rs, and its Cgd carried the test signal straight to the OTA output. The
+phase margin came out up to 1.6 deg high, and at most corners the gain margin was read at 3
+to 5 GHz, where the phase of that feed-through path crossed -180 deg, instead of at 10 to
+16 MHz.
+
+The bench now keeps the loop closed through a 0 V source and measures the loop gain by
+double injection at the gate: a voltage injection gives Tv = -v(rs)/v(inject), a current
+injection gives Ti = i(vinject)/i(vgate), and T = (Tv Ti - 1)/(Tv + Ti + 2). This was
+chosen over a replica pfet on rs, because the input pair's gate couples to its tail and to
+the OTA output, which both move with the loop's own signal, and a replica biased apart
+cannot copy that. An ideal loop with a known gain (gain 100 with a 1 kHz pole, 10 kohm
+into 1 pF and 1 Mohm) came back within 4e-5 through the same sources and ``hoiro.loop``.
+``hoiro.loop`` combines the two files of each code and phase and keeps its figures and
+checks. The tests build Tv and Ti from known loop gains with a gate load Zs/Zl = s (2 kohm)
+(1.7 pF), check the recovered margins, and check that a doubled, reversed or swapped current
+ratio, a missing or garbled current file, a file on other frequencies and a zero gate
+current fail.
+
+Margins, worst of codes 0 and 127 in both phases (``signoff sim``, 2026-12-24):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Phase margin before, deg
+     - Phase margin after, deg
+     - Gain margin before, dB
+     - Gain margin after, dB
+   * - tt
+     - 56.62
+     - 55.36
+     - 26.32
+     - 29.71
+   * - ss_cold
+     - 62.16
+     - 61.16
+     - 33.41
+     - 30.24
+   * - ff_hot
+     - 51.22
+     - 49.70
+     - 25.32
+     - 29.78
+   * - ss_cold_hv
+     - 54.81
+     - 53.36
+     - 26.47
+     - 28.36
+   * - ff_hot_lv
+     - 56.34
+     - 55.15
+     - 25.95
+     - 29.93
+   * - ss_rc_low
+     - 57.07
+     - 55.93
+     - 32.89
+     - 29.17
+   * - ff_rc_high
+     - 57.42
+     - 56.13
+     - 26.39
+     - 30.80
+   * - ff_cold_hv
+     - 55.32
+     - 53.86
+     - 24.29
+     - 28.86
+   * - ff_cold_hv_rc_low
+     - 50.33
+     - 48.71
+     - 23.21
+     - 28.00
+
+Every phase margin fell by 1.0 to 1.6 deg. The gain margin fell where the old bench had
+already found -180 deg near 10 MHz (ss_cold, 33.4 to 30.2 dB, with -180 deg now at 9.8 MHz
+instead of 12.7 MHz, and ss_rc_low). Elsewhere it rose, because the old figure was read on
+the feed-through at GHz (ff_hot, -180 deg at 3.08 GHz before and 16.2 MHz after). The
+lowest phase margin is now 48.7 deg at ff_cold_hv_rc_low and 49.7 deg at ff_hot, against
+the specification's 45 deg.
+
+Print step of the transients
+----------------------------
+
+ngspice takes the print step of ``tran`` as its largest time step when no other is given, so
+``tran 1n`` held every whole-oscillator run to 1 ns steps along the ramps, where nothing
+happens. A run at tt, code 64, coarse code 1 took 11494 points and 33.8 s of CPU at 1 ns,
+and 5562 points and 24.1 s at 5 ns. The settled frequency moved by 4.2e-5 at tt (1.024085
+against 1.024043 MHz), by 3.3e-6 at ss_cold, code 0, coarse code 0, and by 3.6e-6 at ff_hot,
+code 127, coarse code 3 (study copies of the trim bench's deck from the CI clone of
+ca936c1). Looser tolerances were tried as well and dropped: trtol = 3 or 7, or reltol = 3e-4,
+gave single periods 1% short and runs that no longer settled. Every whole-oscillator run and
+the model's ramp runs now use a 5 ns print step with reltol = 1e-4 and trtol = 1.
+
+Runs that end once the clock has settled
+----------------------------------------
+
+The fixed stop times (8 to 10 us, 6 us for the mismatch runs) were set for the slowest
+corner and simulated three to six settled periods that no figure read. Every
+whole-oscillator run now halts on ngspice breakpoints on the clock (``stop when`` and
+``resume`` in the control section): after at least four rising edges, as soon as the last two
+periods agree within 5e-5, and after 16 rising edges in any case. A run whose clock stops
+goes on to 32 us, and the stopped-clock check then refuses it. A breakpoint does not disturb
+the integration: the halted run at tt had the same edges as the uninterrupted one to the last
+digit written. The measurement's settling check was tightened from 5e-4 to 1e-4 at the same
+time. With the first cut of this scheme, which stopped at the fifth rising edge, supply_ends
+at tt gave 0.423% at code 127 against 0.457% from the 10 us runs, because the periods after
+the slow start of the reference were still moving by 4e-4. With the settling rule it gives
+0.457% and drift_ends 1.743% (1.741% before).
+
+The plain decks of drift, supply, drift_ends, supply_ends, startup and current held the
+same transient each, so they are now command benches (``python/hoiro/points.py``) that write
+their decks through the runner, and ``post.py`` measures the same files as before.
+
+Shorter sign-off
+----------------
+
+The CI run of ca936c1 on a clean clone took 84.6 minutes and 361 minutes of CPU on 8 cores,
+with up to three single-threaded study runs sharing the machine (the CI run of that commit
+without them took 47 minutes). These changes cut the run without dropping a row, corner or
+sample:
+
+- The comparator and reference-path mismatch runs are one bench (``mismatch``). Each sample
+  runs the matched oscillator once for both, seven runs in place of eight.
+- model_trim_step reads a short bench, ``model_law``, that sweeps the reference path at the
+  corner and runs the real-number model on that code law alone (drawn capacitance, no edge
+  delays, which only shorten the steps). Its planted fault no longer reruns the whole model
+  bench. At tt it gives 0.5706% against 0.5587% from the full model at the engine's coarse
+  code, and 1.0684% with the planted length typo.
+- The transistor trim search starts at the code that the corner's reference sweep predicts
+  from code 64 and walks to the two codes beside 1 MHz. It ends on the code of the successive
+  approximation (60 at tt, 0.2276%) with two or three transients in place of eight or nine.
+- The power-up bench runs one copy of the oscillator a run, one run for each flip-flop state,
+  on a supply ramp of 5 us in place of 20 us. Two copies in one deck made every edge of
+  either copy a time step of both. The comparator still wakes during the ramp, and the
+  planted blanking fault still stops the clock in phase B at every corner (powerup bench on
+  a patched copy, tt, ss_cold and ff_hot).
+- Figures at tt after the changes: supply 0.2915%, drift 1.5312%, current 52.25 uA, startup
+  2.618 us, powerup 1.675 us, trim step 0.5706%, model agreement 0.03% and calibration
+  0.1984%, mismatch over two samples within the earlier ranges.
+
+Reference start-up (not yet mended)
+-----------------------------------
+
+In the whole oscillator at ss_cold the reference is not up for about 1 us after enable: vi
+overshoots, rs falls back to almost nothing, and pcas stays near the supply, so no ramp moves
+before 1.3 us and the first clock edge comes from the waking comparator. Study runs of the
+converter and mirror, with the OTA's load mirror, the compensation and the gate capacitance
+on pcas and pbias each taken as the cause in turn, were made, but no change to hoiro_v2i or
+hoiro_mirror has been adopted yet, so the circuit is as before and the startup row keeps
+3.98 us at ss_cold (CI run of 034df09).

@@ -396,3 +396,56 @@ only the specification and that plan and worked concrete cases through it.
      - The loads went from 12/8 to 24/16 um, the same W/L and four times the area, with
        4.2 pF of compensation for the slower d1 pole. The same sample gave 0.456%.
      - reference mismatch bench, 30 samples at tt; loop bench, every corner
+   * - 42
+     - A clock that stops part-way through a run is measured as a running oscillator: a
+       1 MHz clock that stops at 5.5 us of an 8 us run measured 1.000000 MHz, and a start-up
+       waveform that stops at 4.1 us of 10 us gave a first period of 1.08 us.
+     - high
+     - Every whole-oscillator measurement calls one check: the clock's last edge must lie
+       within 1.5 half periods of the end of the run, or the run is a circuit failure.
+     - tests of a clock that stops mid-run in every measurement; every whole-oscillator
+       bench, every corner
+   * - 43
+     - The reference is not up for about 1 us after enable at ss_cold (vi overshoots, rs
+       falls back, pcas stays at the supply), so the first clock edge comes from the waking
+       comparator and the first half period lasts 1.3 us.
+     - medium
+     - Not mended yet. Study runs of the converter and mirror were made, and no change is
+       adopted (design notes, Reference start-up). The startup row keeps 3.98 us at ss_cold,
+       20% in hand is not reached there.
+     - startup and powerup benches, every corner
+   * - 44
+     - The reference sweep decodes the bits with floor() sources, so the switch gates jump by
+       the supply between codes, and at ff, -40 C, 1.98 V it stops at code 1.
+     - medium
+     - Each bit is ramped linearly between codes, four points a code, exact at the integer
+       codes, and gmin stepping is skipped. Two crossings at ff, -40 C, 1.98 V were added.
+     - trim and model_law benches, every corner; make crossings
+   * - 45
+     - The jitter estimate used one capacitance (7.7 pF) at every corner, while the MIM
+       corner moves it by about 11% and the coarse code differs by corner.
+     - low
+     - The jitter bench releases a ramp on the real capacitors at each coarse code and takes
+       C = I/slope from it, and the row gives the worst coarse code.
+     - jitter bench, every corner
+   * - 46
+     - The loop bench broke the loop with the OTA's input gate removed from rs, which
+       overstated the phase margin by up to 1.6 deg and read the gain margin at a
+       feed-through crossing near 3 to 5 GHz.
+     - medium
+     - Double injection at the gate with the loop closed. The phase margin at ff_hot is
+       49.7 deg.
+     - loop bench, every corner and crossing
+   * - 47
+     - post.py took 1.8 V when SIGNOFF_VDD was missing.
+     - low
+     - A missing, empty or garbled setting stops the measurement.
+     - tests of post.py and decks.py
+   * - 48
+     - CI took 253 to 361 minutes of CPU, which two cores cannot finish in 120 minutes.
+     - high
+     - 5 ns print step, runs that end once the clock has settled, one mismatch bench for the
+       comparator and the reference path, the model's step row on a short code-law bench,
+       a trim search from the sweep's prediction, and a power-up bench of one copy a run on a
+       5 us ramp (design notes, Shorter sign-off). Every row, corner and sample count stays.
+     - the CI run's time, recorded in the README
