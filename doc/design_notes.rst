@@ -988,7 +988,8 @@ period lasts 1296 ns. The converter does not start cleanly: vi overshoots to 107
 0.3 us, rs then falls to 0.5 mV at 0.6 us while vi sits near 73 mV, so the follower is off
 and no ramp current flows, and rs overshoots to 103 mV at 1.2 us before it settles at
 71.7 mV by 2 us. The startup row holds (3.98 us against 5 us), but the converter's start-up
-path was not studied further and is not mended.
+path was not studied further here. It is mended in the fourth revision (Reference
+start-up).
 
 Model against the transistors
 -----------------------------
@@ -1495,13 +1496,145 @@ sample:
   2.618 us, powerup 1.675 us, trim step 0.5706%, model agreement 0.03% and calibration
   0.1984%, mismatch over two samples within the earlier ranges.
 
-Reference start-up (not yet mended)
------------------------------------
+Reference start-up
+------------------
 
-In the whole oscillator at ss_cold the reference is not up for about 1 us after enable: vi
-overshoots, rs falls back to almost nothing, and pcas stays near the supply, so no ramp moves
-before 1.3 us and the first clock edge comes from the waking comparator. Study runs of the
-converter and mirror, with the OTA's load mirror, the compensation and the gate capacitance
-on pcas and pbias each taken as the cause in turn, were made, but no change to hoiro_v2i or
-hoiro_mirror has been adopted yet, so the circuit is as before and the startup row keeps
-3.98 us at ss_cold (CI run of 034df09).
+With en low the converter's tail, the follower and the mirror are off, pcas and pbias sit at
+vdd and the OTA output (the follower gate) at 0 V. In the earlier circuit every node then came
+up on the small currents of the circuit itself. The tail bias nb took about 0.2 us, the OTA
+output slewed from 0 V on its 4.2 pF of compensation with a 6.7 uA tail (0.35 to 1.0 us at
+ss_cold), and only then did the follower pull pcas and pbias down from vdd, with about 4 uA
+against the mirror's gate capacitance (1.0 to 1.6 us). The capacitors were released at en, so
+the first ramps ran on a current that was still moving, and the comparator woke on a weak
+bias. The flip-flop also toggled within 2 ns of en at ss_cold and ff_hot.
+
+Three changes were tried in study copies of the startup deck at ss_cold and ff_hot. Their
+waveforms were read but not kept, so only what they showed is recorded here.
+
+- Charge kicks alone. An inverter pair on en (enk_b, enk) pushes a fixed charge into each
+  slow node at enable: Cknb (1 pF) into nb, Ckg (1.8 pF) into the follower gate, Ckd (1.2 pF)
+  into d1 and Ckp (2 x 1.5 pF) into pcas. The compensation fell to 2 x 1.2 pF, so the follower
+  gate keeps 4.3 pF. The reference came up within a few hundred nanoseconds, but with the
+  capacitors still released at en the first phase was a runt at ss_cold, where the comparator
+  woke during the first ramp, and short at ff_hot, where pbias undershot and the first ramp's
+  current rose.
+- A standby sink. A 6 Mohm resistor from pcas to vss while disabled held pcas near its
+  level, but the disabled part then drew 0.7 to 7.8 uA, with a crowbar current through the
+  comparator's output stage at ss_cold and 1.98 V. It was dropped. For the same reason the
+  follower gate is not held near its working level while disabled, as first planned, but
+  lifted by the kick at enable.
+- Kicks and a start delay, adopted. The kicks stay, and hoiro_logic holds both capacitors in
+  reset and the flip-flop cleared until run rises. run is en delayed by Rdl (res_high_po
+  0.35/700 um) into Cdl (MIM 30 x 30 um) and a buffer, and Mdl clears the delay at once when
+  en falls. run replaces en in the clock gate, the flip-flop's reset and the two reset gates.
+  Mdpd holds d1 at 0 V while disabled, so every start begins from the same state.
+
+The startup bench (code 0, coarse code 0) saves vi, rs, pcas, run and both ramps. Its runs
+(``signoff sim signoff/hoiro.toml startup --corner ss_cold`` and ``--corner ff_hot``,
+2026-12-24, the earlier circuit in a checkout of 0c116bd with the same vectors saved) give,
+as a share of each node's settled level and counted from the rising edge of en:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node, time after en
+     - ss_cold before
+     - ss_cold after
+     - ff_hot before
+     - ff_hot after
+   * - vi at 200, 400, 600 ns
+     - 105, 118, 102%
+     - 116, 100, 99%
+     - 134, 115, 98%
+     - 94, 100, 100%
+   * - rs at 200, 400, 600 ns
+     - 49, 18, 1%
+     - 143, 127, 102%
+     - 35, 171, 111%
+     - 77, 93, 102%
+   * - pcas at 200, 400, 600 ns
+     - 396, 397, 397%
+     - 110, 98, 98%
+     - 200, 138, 99%
+     - 87, 99, 100%
+   * - run rises
+     - none
+     - 872 ns
+     - none
+     - 651 ns
+   * - first clock edges
+     - 2, 1494, 2375 ns
+     - 1678, 2471, 3283 ns
+     - 1, 444, 862 ns
+     - 1093, 1537, 1983 ns
+   * - first half periods
+     - 1492, 881, 794 ns
+     - 806 (from run), 793, 812 ns
+     - 443, 418, 444 ns
+     - 442 (from run), 445, 446 ns
+   * - settled half periods
+     - 794, 812 ns
+     - 793, 812 ns
+     - 445, 446 ns
+     - 445, 446 ns
+   * - startup row
+     - 3.980 us
+     - 3.283 us
+     - 1.752 us
+     - 1.983 us
+
+The reference is within 3% of its level by 600 ns at ss_cold and by 500 ns at ff_hot, and
+rs, the slowest node, is within 2% from 855 ns at ss_cold and 570 ns at ff_hot. The first
+ramp starts at run and lasts within 0.7% of the settled phase of C1 (806 against 812 ns at
+ss_cold, 442 against 446 ns at ff_hot). At ss_cold rs overshoots to 164% at 100 ns, while
+the capacitors are still in reset. At tt run rises at 781 ns, and the startup row gives
+2.573 us and the powerup row 1.821 us. The powerup row gives 2.298 us at ss_cold and
+1.080 us at ff_hot. Both rows keep more than 20% in hand at every corner (startup 34% at
+ss_cold). The ff_hot startup figure grew by 0.23 us, because the first ramp now waits for
+run.
+
+The converter loop was measured again with the new compensation split (loop bench, worst of
+codes 0 and 127 in both phases): 57.5 deg and 24.7 dB at tt, 62.0 deg and 25.7 dB at
+ss_cold, 54.2 deg and 23.7 dB at ff_hot. The crossings of ``make crossings`` were not run
+again on this circuit. In study runs the current drawn while disabled stayed at 0.04 uA at
+ss_cold and 0.43 uA at ff_hot, as before. At ss_cold and 1.98 V it is 0.96 uA in the earlier
+circuit as well. The planted blanking fault, now run in place of ready at the clock gate,
+still gives no clock edge in the powerup bench at tt, ss_cold and ff_hot.
+
+Model ramps after a ramp left running
+-------------------------------------
+
+With Ckp on pcas the model bench at tt gave model_agreement 0.2815% against 0.0292% before,
+and 0.9694% at code 127 against 0.0132%. The whole oscillator's own frequency in the same
+runs moved by at most 0.02% (0.72298, 1.02417 and 1.44412 MHz at codes 0, 64 and 127, against
+0.72299, 1.02404 and 1.44389 MHz), so the error lay in the opened-oscillator runs that give
+the model its ramp times. Their first drive pulse came at 3 us, after the first ramp of C1
+had run on to the supply, and one later phase separated it from the measured ramps. With half
+of Ckp, code 127 gave 0.4146%, and with Ckp at 1 x 1 um 0.0334% overall.
+
+The ramp runs now begin with a short pass 0 that stops 1.5 us plus two estimated ramps after
+the start and finds the first trip of C1 after the start delay. Every later pass puts its
+first drive pulse where the comparator's output would reach the logic after that trip, so no
+ramp runs past vth by more than the comparator's delay, as in the running oscillator. The
+later passes are 1.1 to 1.7 us shorter, which more than pays for pass 0. Model bench
+results with pass 0 (``signoff sim signoff/hoiro.toml model`` at each corner, 2026-12-24):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Agreement at codes 0, 64, 127
+     - model_agreement
+     - Calibration
+   * - tt
+     - 0.0014, 0.0034, 0.0083%
+     - 0.0000%
+     - coarse 1, code 60, 0.2405%
+   * - ss_cold
+     - 0.0349, 0.0053, 0.0424%
+     - 0.0279%
+     - coarse 0, code 87, 0.0685%
+   * - ff_hot
+     - 0.0578, 0.0024, 0.0974%
+     - 0.0052%
+     - coarse 3, code 44, 0.1119%

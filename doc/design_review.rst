@@ -410,10 +410,13 @@ only the specification and that plan and worked concrete cases through it.
        falls back, pcas stays at the supply), so the first clock edge comes from the waking
        comparator and the first half period lasts 1.3 us.
      - medium
-     - Not mended yet. Study runs of the converter and mirror were made, and no change is
-       adopted (design notes, Reference start-up). The startup row keeps 3.98 us at ss_cold,
-       20% in hand is not reached there.
-     - startup and powerup benches, every corner
+     - Charge kicks from an inverter pair on en into nb, the follower gate, d1 and pcas, and
+       a start delay in the logic (run, about 0.65 to 0.9 us after en) that holds both
+       capacitors in reset and the flip-flop cleared. The reference is within 3% of its level
+       by 600 ns at ss_cold and 500 ns at ff_hot, and the first half period from run is within
+       0.7% of the settled one. Startup 3.283 us and powerup 2.298 us at ss_cold (design
+       notes, Reference start-up).
+     - startup bench (vi, rs, pcas and run saved) and powerup bench, every corner
    * - 44
      - The reference sweep decodes the bits with floor() sources, so the switch gates jump by
        the supply between codes, and at ff, -40 C, 1.98 V it stops at code 1.
@@ -433,8 +436,8 @@ only the specification and that plan and worked concrete cases through it.
        overstated the phase margin by up to 1.6 deg and read the gain margin at a
        feed-through crossing near 3 to 5 GHz.
      - medium
-     - Double injection at the gate with the loop closed. The phase margin at ff_hot is
-       49.7 deg.
+     - Double injection at the gate with the loop closed. The phase margin at ff_hot was
+       49.7 deg, and is 54.2 deg after the start-up change of row 43.
      - loop bench, every corner and crossing
    * - 47
      - post.py took 1.8 V when SIGNOFF_VDD was missing.
@@ -449,3 +452,13 @@ only the specification and that plan and worked concrete cases through it.
        a trim search from the sweep's prediction, and a power-up bench of one copy a run on a
        5 us ramp (design notes, Shorter sign-off). Every row, corner and sample count stays.
      - the CI run's time, recorded in the README
+   * - 49
+     - The model's opened-oscillator runs let the first ramp of C1 run on to the supply
+       before the first drive pulse. With more capacitance on pcas that ramp moved the
+       measured ramps, and the model disagreed with the transistors by 0.97% at code 127 at
+       tt while the oscillator itself had not moved.
+     - medium
+     - A short pass 0 finds the first trip of C1, and every later pass starts its drive
+       pulses there, so no ramp runs past vth by more than the comparator's delay. Code 127
+       then agrees within 0.0083% at tt.
+     - model bench, every corner; tests of the first trip and the drive times

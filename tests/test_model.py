@@ -79,16 +79,55 @@ def test_a_missing_waveform_fails(tmp_path):
         model.edges(tmp_path / "none.txt", DRIVES)
 
 
+def start_file(path, release=0.8e-6, length=0.5e-6, comparator=11e-9, trips=True, follows=True):
+    """A pass 0 run: C1 released at `release` reaches vth after `length`, the comparator follows."""
+    time = np.arange(0, release + 2 * length, STEP)
+    trip = release + length
+    rst1 = VDD - edge(time, release)
+    ich1 = ramp(time, release, length if trips else 3 * length, 1.0)
+    output = edge(time, trip + comparator) if follows else np.zeros_like(time)
+    columns = [np.full_like(time, VDD), np.zeros_like(time), rst1, np.full_like(time, VDD), ich1,
+               np.zeros_like(time), np.full_like(time, VTH), output]
+    rows = np.column_stack([array for column in columns for array in (time, column)])
+    np.savetxt(path, rows, fmt="%.12e")
+    return path
+
+
+def test_first_drive_follows_the_first_trip(tmp_path):
+    start = model.start_trip(start_file(tmp_path / "run.txt"))
+    assert start + model.EDGE / 2 == pytest.approx(0.8e-6 + 0.5e-6 + 11e-9, abs=0.05e-9)
+    later = model.start_trip(start_file(tmp_path / "late.txt", release=0.9e-6, length=0.4e-6, comparator=22e-9))
+    assert later + model.EDGE / 2 == pytest.approx(0.9e-6 + 0.4e-6 + 22e-9, abs=0.05e-9)
+
+
+def test_a_start_without_a_trip_fails(tmp_path):
+    with pytest.raises(CircuitError, match="does not reach vth"):
+        model.start_trip(start_file(tmp_path / "run.txt", trips=False))
+    with pytest.raises(CircuitError, match="does not follow"):
+        model.start_trip(start_file(tmp_path / "quiet.txt", follows=False))
+    with pytest.raises(MeasureError):
+        model.start_trip(tmp_path / "none.txt")
+
+
+def test_first_drives_start_at_the_first_trip():
+    (first, second, third), stop = model.first_drives(1.3e-6, 450e-9)
+    assert first == 1.3e-6
+    assert second - first == pytest.approx(450e-9 * model.MARGIN + model.GAP)
+    assert third - second == pytest.approx(450e-9 * model.MARGIN + model.GAP)
+    assert stop > third + 450e-9
+
+
 def test_later_drives_follow_the_comparator():
     found = model.Edges(3.42e-6, 3.91e-6, 480e-9, 470e-9, 10e-9, 12e-9, 1.4e-9, 1.3e-9)
-    (first, second, third), stop = model.second_drives(found)
-    assert first == model.FIRST_DRIVE
+    (first, second, third), stop = model.second_drives(3.0e-6, found)
+    assert first == 3.0e-6
     # each pulse crosses half the supply when the comparator's output would, the one into phase B late
     assert second + model.EDGE / 2 == pytest.approx(3.42e-6 + 12e-9)
     assert third == pytest.approx(second + 1.3e-9 + 480e-9 * (1 + model.LATE) + 10e-9)
     assert stop > third + 470e-9
     refined = found._replace(trip_a=3.93e-6, comparator_a=20e-9)
-    (first, second, third), stop = model.third_drives(found, refined)
+    (first, second, third), stop = model.third_drives(3.0e-6, found, refined)
+    assert first == 3.0e-6
     assert second + model.EDGE / 2 == pytest.approx(3.42e-6 + 12e-9)
     assert third + model.EDGE / 2 == pytest.approx(3.93e-6 + 10e-9)
     assert stop > third + 470e-9

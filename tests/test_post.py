@@ -155,17 +155,40 @@ def test_current_bench_reports_a_clock_that_stops_as_no_value(tmp_path, capsys, 
     assert "stopped" in output
 
 
-def startup_file(path, stop, end=10e-6):
-    """A 1 MHz clock from 100 ns whose last edge comes at `stop`, in a run that ends at `end`."""
-    time, value = clock(toggles([0.5e-6] * round((stop - 100e-9) / 0.5e-6), start=100e-9), end)
+def startup_file(path, stop, end=10e-6, start=100e-9, vectors=len(post.START_VECTORS)):
+    """A 1 MHz clock from `start` whose last edge comes at `stop`, in a run that ends at `end`,
+    with the start-up run's further vectors as flat lines."""
+    time, value = clock(toggles([0.5e-6] * round((stop - start) / 0.5e-6), start=start), end)
     high = value > 0.9
-    return write(path, time, value, np.where(high, 1.8, 0.0), np.where(high, 0.0, 1.8))
+    return write(path, time, value, np.where(high, 1.8, 0.0), np.where(high, 0.0, 1.8), *[np.full_like(time, 0.1)] * vectors)
 
 
 def test_startup_of_a_clock_that_runs_to_the_end(tmp_path, capsys):
     startup_file(tmp_path / "osc_start.txt", 9.6e-6)
     post.startup(tmp_path, 1.8)
-    assert "first_period_us = 1.0800" in capsys.readouterr().out
+    output = capsys.readouterr().out
+    assert "first_period_us = 1.0800" in output
+    assert "first_edge_us = 0.0800" in output
+
+
+def test_startup_first_edge_counts_from_enable_to_the_first_edge(tmp_path, capsys):
+    # the clock starts low and first rises at 2 us, 1.98 us after enable
+    time, value = clock(toggles([0.5e-6] * 15, start=2e-6), 10e-6)
+    assert post.first_edge(time, value, 0.9, 20e-9) == pytest.approx(1.98e-6, abs=1e-12)
+    # a falling first edge counts too
+    assert post.first_edge(time, 1.8 - value, 0.9, 20e-9) == pytest.approx(1.98e-6, abs=1e-12)
+
+
+def test_startup_first_edge_refuses_a_clock_that_never_toggles_after_enable():
+    time = np.linspace(0, 10e-6, 1001)
+    with pytest.raises(CircuitError):
+        post.first_edge(time, np.zeros_like(time), 0.9, 20e-9)
+
+
+def test_startup_refuses_a_waveform_without_the_reference_vectors(tmp_path):
+    startup_file(tmp_path / "osc_start.txt", 9.6e-6, vectors=0)
+    with pytest.raises(MeasureError, match="expected"):
+        post.startup(tmp_path, 1.8)
 
 
 def test_startup_refuses_a_clock_that_stops(tmp_path, capsys, monkeypatch):

@@ -7,12 +7,12 @@ E {}
 T {HOIRO logic} -400 -300 0 0 0.5 0.5 {}
 N 140 -40 120 -40 {lab=cmp}
 N 140 0 120 0 {lab=ready}
-N 140 40 120 40 {lab=en}
+N 140 40 120 40 {lab=run}
 N 260 0 340 0 {lab=clkint}
 N 340 0 340 -20 {lab=clkint}
 N 340 -20 430 -20 {lab=clkint}
 N 430 0 400 0 {lab=qn}
-N 430 20 400 20 {lab=en}
+N 430 20 400 20 {lab=run}
 N 610 -20 640 -20 {lab=q}
 N 610 0 640 0 {lab=qn}
 N 140 280 120 280 {lab=q}
@@ -34,7 +34,7 @@ N 220 700 260 700 {lab=qd}
 N 260 660 240 660 {lab=q}
 N 380 680 400 680 {lab=sb}
 N 560 660 540 660 {lab=sb}
-N 560 700 540 700 {lab=en}
+N 560 700 540 700 {lab=run}
 N 680 680 700 680 {lab=rst2}
 N 80 860 60 860 {lab=qn}
 N 160 860 220 860 {lab=qnd}
@@ -43,7 +43,7 @@ N 220 880 260 880 {lab=qnd}
 N 260 840 240 840 {lab=qn}
 N 380 860 400 860 {lab=sa}
 N 560 840 540 840 {lab=sa}
-N 560 880 540 880 {lab=en}
+N 560 880 540 880 {lab=run}
 N 680 860 700 860 {lab=rst1}
 N 40 1100 20 1100 {lab=q}
 N 120 1100 140 1100 {lab=pol}
@@ -117,11 +117,11 @@ C {opin.sym} -360 1060 0 0 {name=p33 lab=tb6 sim_pinnumber=33}
 C {sky130_stdcells/and3_1.sym} 200 0 0 0 {name=xgate VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 120 -40 0 0 {name=l1 sig_type=std_logic lab=cmp}
 C {lab_pin.sym} 120 0 0 0 {name=l2 sig_type=std_logic lab=ready}
-C {lab_pin.sym} 120 40 0 0 {name=l2en sig_type=std_logic lab=en}
+C {lab_pin.sym} 120 40 0 0 {name=l2en sig_type=std_logic lab=run}
 C {lab_pin.sym} 340 -20 3 0 {name=l3 sig_type=std_logic lab=clkint}
 C {sky130_stdcells/dfrbp_1.sym} 520 0 0 0 {name=xff VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 400 0 0 0 {name=l4 sig_type=std_logic lab=qn}
-C {lab_pin.sym} 400 20 0 0 {name=l5 sig_type=std_logic lab=en}
+C {lab_pin.sym} 400 20 0 0 {name=l5 sig_type=std_logic lab=run}
 C {lab_pin.sym} 640 -20 2 0 {name=l6 sig_type=std_logic lab=q}
 C {lab_pin.sym} 640 0 2 0 {name=l7 sig_type=std_logic lab=qn}
 C {sky130_stdcells/xor2_1.sym} 200 300 0 0 {name=xarm VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
@@ -146,7 +146,7 @@ C {lab_pin.sym} 240 660 0 0 {name=l19 sig_type=std_logic lab=q}
 C {lab_pin.sym} 400 680 2 0 {name=l20 sig_type=std_logic lab=sb}
 C {sky130_stdcells/nand2_1.sym} 620 680 0 0 {name=xpr2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 540 660 0 0 {name=l21 sig_type=std_logic lab=sb}
-C {lab_pin.sym} 540 700 0 0 {name=l22 sig_type=std_logic lab=en}
+C {lab_pin.sym} 540 700 0 0 {name=l22 sig_type=std_logic lab=run}
 C {lab_pin.sym} 700 680 2 0 {name=l23 sig_type=std_logic lab=rst2}
 C {sky130_stdcells/dlygate4sd3_1.sym} 120 860 0 0 {name=xdqn VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 60 860 0 0 {name=l24 sig_type=std_logic lab=qn}
@@ -156,7 +156,7 @@ C {lab_pin.sym} 240 840 0 0 {name=l26 sig_type=std_logic lab=qn}
 C {lab_pin.sym} 400 860 2 0 {name=l27 sig_type=std_logic lab=sa}
 C {sky130_stdcells/nand2_1.sym} 620 860 0 0 {name=xpr1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 540 840 0 0 {name=l28 sig_type=std_logic lab=sa}
-C {lab_pin.sym} 540 880 0 0 {name=l29 sig_type=std_logic lab=en}
+C {lab_pin.sym} 540 880 0 0 {name=l29 sig_type=std_logic lab=run}
 C {lab_pin.sym} 700 860 2 0 {name=l30 sig_type=std_logic lab=rst1}
 C {sky130_stdcells/buf_1.sym} 80 1100 0 0 {name=xbpol VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 20 1100 0 0 {name=l31 sig_type=std_logic lab=q}
@@ -213,8 +213,8 @@ C {sky130_stdcells/inv_1.sym} 1520 1440 0 0 {name=xit6 VGND=vss VNB=vss VPB=vdd 
 C {lab_pin.sym} 1460 1440 0 0 {name=l65 sig_type=std_logic lab=trim6}
 C {lab_pin.sym} 1580 1440 2 0 {name=l66 sig_type=std_logic lab=tb6}
 T {clock gating and toggle flip-flop} -40 -120 0 0 0.3 0.3 {}
-T {clkint = cmp AND ready AND en: no free-running blanking loop while disabled} 80 60 0 0 0.2 0.2 {}
-T {toggles on each clkint edge, cleared while en is low} 440 50 0 0 0.2 0.2 {}
+T {clkint = cmp AND ready AND run: no free-running blanking loop while disabled} 80 60 0 0 0.2 0.2 {}
+T {toggles on each clkint edge, cleared while run is low} 440 50 0 0 0.2 0.2 {}
 T {blanking window started by the phase change} -40 180 0 0 0.3 0.3 {}
 T {u = q XOR clkint} 120 350 0 0 0.2 0.2 {}
 T {RC about 145 ns at tt} 380 500 0 0 0.2 0.2 {}
@@ -228,3 +228,30 @@ T {switches open at once} 60 920 0 0 0.2 0.2 {}
 T {C1 resets when sa has opened its inputs} 500 920 0 0 0.2 0.2 {}
 T {phase and clock outputs} -40 1000 0 0 0.3 0.3 {}
 T {trim code buffers} -40 1220 0 0 0.3 0.3 {}
+N 1060 0 1140 0 {lab=en}
+N 1120 30 1100 30 {lab=vss}
+N 1140 60 1140 100 {lab=rdl}
+N 1140 100 1220 100 {lab=rdl}
+N 1220 100 1400 100 {lab=rdl}
+N 1140 160 1140 180 {lab=vss}
+N 1340 150 1340 100 {lab=rdl}
+N 1300 180 1280 180 {lab=en_b}
+N 1340 210 1340 230 {lab=vss}
+N 1340 180 1420 180 {lab=vss}
+N 1480 100 1540 100 {lab=run}
+C {lab_pin.sym} 1060 0 0 0 {name=l150 sig_type=std_logic lab=en}
+C {sky130_fd_pr/res_high_po.sym} 1140 30 0 0 {name=Rdl W=0.35 L=700 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1100 30 0 0 {name=l151 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 130 0 0 {name=Cdl model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1140 180 1 0 {name=l152 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1240 100 3 0 {name=l153 sig_type=std_logic lab=rdl}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 180 0 0 {name=Mdl L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 180 0 0 {name=l154 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 1340 230 1 0 {name=l155 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 180 2 0 {name=l156 sig_type=std_logic lab=vss}
+C {sky130_stdcells/buf_1.sym} 1440 100 0 0 {name=xrun VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1540 100 2 0 {name=l157 sig_type=std_logic lab=run}
+T {start delay} 1000 -120 0 0 0.3 0.3 {}
+T {the ramps and the flip-flop stay cleared until the bias has settled} 1000 -80 0 0 0.2 0.2 {}
+T {Rdl 0.35/700 um, Cdl 30x30 um: run rises about 0.8 us after en at tt} 1000 280 0 0 0.2 0.2 {}
+T {Mdl clears rdl at once when en falls} 1000 300 0 0 0.2 0.2 {}

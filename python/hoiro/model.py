@@ -32,9 +32,14 @@ CHECKED_CODES = (0, 64, 127)
 REFERENCE_POINT = (64, 1)
 CORNER_POINTS = ((64, 0), (64, 1), (64, 2), (64, 3), (0, 1), (127, 1))
 
-# Ramp runs: the first drive pulse comes after the ramp of C1 that starts at power-up, which
-# runs past vth and disturbs the next ramp, so the first ramp of C2 is not measured.
-FIRST_DRIVE = 3e-6
+# Ramp runs: the ramp of C1 that starts when the logic's start delay ends is stopped by the first
+# drive pulse where the comparator's output would reach the logic, so that no ramp runs on to the
+# supply and the measured ramps follow ramps that ended at their trips, as in the running
+# oscillator. Left to run on to the supply, that ramp moved the measured ramps by up to 1% at
+# code 127, since the cascode gate pcas settles slowly after it. A short pass 0 finds its trip;
+# the start delay ends within about 0.9 us at the corners, so pass 0 runs START_WAIT plus two
+# estimated ramps. The first ramp of C2 is not measured.
+START_WAIT = 1.5e-6
 NOMINAL_CAPACITANCE = 6.6e-12
 COARSE_STEP = 1e-12
 PARASITIC_GUESS = 0.5e-12
@@ -91,8 +96,8 @@ def reference_sweep(folder):
 
 
 def pulses(times, vdd):
-    """PWL points of drive pulses starting at `times`."""
-    points = [(0.0, 0.0)]
+    """PWL points of drive pulses starting at `times`; none keeps the drive low."""
+    points = [(0.0, 0.0)] if times else [(0.0, 0.0), (1e-6, 0.0)]
     for start in times:
         points += [(start, 0.0), (start + EDGE, vdd), (start + EDGE + PULSE, vdd), (start + 2 * EDGE + PULSE, 0.0)]
     return " ".join(f"{time:.9e} {value:.6g}" for time, value in points)
@@ -185,28 +190,54 @@ def edges(path, drives):
                  release_b2 - drive_b, release_a - drive_a)
 
 
-def first_drives(estimate):
-    """Drive times of the first pass, each well behind the trip that it follows."""
+def start_trip(path):
+    """The first drive pulse of a run: when the comparator's output would reach the logic after
+    the first trip of C1 from the start."""
+    time, values = read(path, len(COLUMNS))
+    wave = dict(zip(COLUMNS, values))
+    half = float(np.median(wave["vdd"])) / 2
+    releases = crossings(time, wave["rst1"], half, "fall")
+    trips = crossings(time, wave["ich1"] - wave["vth"], 0.0, "rise")
+    if len(releases) == 0:
+        raise CircuitError(f"{path.name}: C1 is not released after the start")
+    trips = trips[trips > releases[0]]
+    if len(trips) == 0:
+        raise CircuitError(f"{path.name}: C1 does not reach vth by {time[-1] * 1e6:.4f} us after the start")
+    output = crossings(time, wave["cmp"], half, "rise")
+    follow = output[(output > trips[0]) & (output < trips[0] + 100e-9)]
+    if len(follow) == 0:
+        raise CircuitError(f"{path.name}: the comparator's output does not follow the first trip of C1")
+    return float(follow[0]) - EDGE / 2
+
+
+def start_stop(estimate):
+    """Stop time of a pass 0 run."""
+    return START_WAIT + 2 * estimate
+
+
+def first_drives(start, estimate):
+    """Drive times of the first pass from the first drive `start`, the others well behind the
+    trips that they follow."""
     step = estimate * MARGIN + GAP
-    return (FIRST_DRIVE, FIRST_DRIVE + step, FIRST_DRIVE + 2 * step), FIRST_DRIVE + 3 * step + GAP
+    return (start, start + step, start + 2 * step), start + 3 * step + GAP
 
 
-def second_drives(found):
+def second_drives(start, found):
     """Drive times of the second pass: the pulse into phase A exact, the one into phase B late."""
     second = found.trip_b1 + found.comparator_b - EDGE / 2
     third = second + found.logic_ba + found.ramp_a * (1 + LATE) + found.comparator_a
-    return (FIRST_DRIVE, second, third), third + found.ramp_b * MARGIN + GAP + 100e-9
+    return (start, second, third), third + found.ramp_b * MARGIN + GAP + 100e-9
 
 
-def third_drives(first, second):
+def third_drives(start, first, second):
     """Drive times of the third pass, each when the comparator's output would reach the logic."""
     into_a = second.trip_b1 + first.comparator_b - EDGE / 2
     into_b = second.trip_a + first.comparator_a - EDGE / 2
-    return (FIRST_DRIVE, into_a, into_b), into_b + second.ramp_b * MARGIN + GAP + 100e-9
+    return (start, into_a, into_b), into_b + second.ramp_b * MARGIN + GAP + 100e-9
 
 
 def ramp_runs(setting, current, threshold):
-    """Both passes over every point, and each point's edges from the second pass."""
+    """Pass 0 and the three passes over every point, and each point's edges from the third pass."""
     corner = [Point(code, coarse, setting.vdd, setting.temp) for code, coarse in CORNER_POINTS]
     grid = [Point(*REFERENCE_POINT, vdd, temp) for vdd in GRID_VDD for temp in GRID_TEMPERATURE
             if not (math.isclose(vdd, setting.vdd) and math.isclose(temp, setting.temp))]
@@ -217,7 +248,14 @@ def ramp_runs(setting, current, threshold):
         capacitance = NOMINAL_CAPACITANCE + point.coarse * COARSE_STEP + PARASITIC_GUESS
         return capacitance * threshold[point.code] / current[point.code]
 
-    first = [(point, *first_drives(estimate(point))) for point in points]
+    run_ramps(setting, [(point, (), start_stop(estimate(point))) for point in points], "ramps_pass0")
+    start = {point: start_trip(setting.folder / f"{point.name}.txt") for point in points}
+    kept = setting.folder / "pass0"
+    kept.mkdir(exist_ok=True)
+    for point in points:
+        shutil.move(setting.folder / f"{point.name}.txt", kept / f"{point.name}.txt")
+
+    first = [(point, *first_drives(start[point], estimate(point))) for point in points]
     run_ramps(setting, first, "ramps_pass1")
     found = {point: edges(setting.folder / f"{point.name}.txt", drives) for point, drives, _ in first}
     for point, result in found.items():
@@ -225,8 +263,8 @@ def ramp_runs(setting, current, threshold):
             raise CircuitError(f"{point.name}: the comparator's output does not follow a trip")
 
     final = {}
-    for number, drives_of in ((2, lambda point: second_drives(found[point])),
-                              (3, lambda point: third_drives(found[point], refined[point]))):
+    for number, drives_of in ((2, lambda point: second_drives(start[point], found[point])),
+                              (3, lambda point: third_drives(start[point], found[point], refined[point]))):
         runs = [(point, *drives_of(point)) for point in points]
         kept = setting.folder / f"pass{number - 1}"
         kept.mkdir(exist_ok=True)

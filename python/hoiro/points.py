@@ -25,7 +25,7 @@ POINTS = {
     "supply": [Point(f"osc_v{label}", 64, vdd=label / 100) for label in SUPPLIES],
     "drift_ends": [Point(f"osc_c{code}_t{celsius}", code, temp=celsius) for code in ENDS for celsius in TEMPERATURES],
     "supply_ends": [Point(f"osc_c{code}_v{label}", code, vdd=label / 100) for code in ENDS for label in SUPPLIES],
-    "startup": [Point("osc_start", 0, coarse=0)],
+    "startup": [Point("osc_start", 0, coarse=0, vectors=post.START_VECTORS)],
     "current": [Point("osc_current", 64, vectors=("i(vdd)",))],
 }
 

@@ -13,6 +13,10 @@ from .waveform import CircuitError, MeasureError, check_alternation, check_runni
 
 SETTLED = 1e-4
 ENABLE = 20e-9
+
+# The start-up run also writes the reference and the ramps, for its waveform in the notes and the
+# datasheet: vi, rs, the mirror's cascode gate pcas, the logic's delayed enable run, both ramps.
+START_VECTORS = ("v(xdut.vi)", "v(xdut.rs)", "v(xdut.pcas)", "v(xdut.xlogic.run)", "v(xdut.ich1)", "v(xdut.ich2)")
 RAMP_END = 5e-6
 
 
@@ -95,10 +99,22 @@ def first_period(time, clock, level, enable, tolerance=0.01):
     return rises[first + 1] - enable
 
 
+def first_edge(time, clock, level, enable):
+    """Time from enable to the clock's first edge after it, rising or falling."""
+    check_running(time, clock, level)
+    edges = np.sort(np.concatenate([crossings(time, clock, level, "rise"), crossings(time, clock, level, "fall")]))
+    edges = edges[edges > enable]
+    if len(edges) == 0:
+        raise CircuitError("no clock edge after enable")
+    return edges[0] - enable
+
+
 def startup(folder, vdd):
-    time, (clock, reset1, reset2) = read(folder / "osc_start.txt", 3)
+    time, columns = read(folder / "osc_start.txt", 3 + len(START_VECTORS))
+    clock, reset1, reset2 = columns[:3]
     check_alternation(time, clock, reset1, reset2, vdd / 2)
     print(f"first_period_us = {first_period(time, clock, vdd / 2, ENABLE) * 1e6:.4f}")
+    print(f"first_edge_us = {first_edge(time, clock, vdd / 2, ENABLE) * 1e6:.4f}")
 
 
 def average_current(time, clock, supply, level, count=2):
