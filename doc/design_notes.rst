@@ -1595,8 +1595,11 @@ run.
 
 The converter loop was measured again with the new compensation split (loop bench, worst of
 codes 0 and 127 in both phases): 57.5 deg and 24.7 dB at tt, 62.0 deg and 25.7 dB at
-ss_cold, 54.2 deg and 23.7 dB at ff_hot. The crossings of ``make crossings`` were not run
-again on this circuit. In study runs the current drawn while disabled stayed at 0.04 uA at
+ss_cold, 54.2 deg and 23.7 dB at ff_hot. ``make crossings`` on this circuit (2026-12-24)
+gave at least 51.9 deg and 23.9 dB (ff_cold_hv_rc_low), startup at most 3.44 us (ff_rc_high),
+powerup at most 2.36 us (ff_rc_high) and a largest trim step of 0.581% (ff_cold_hv). The
+comparator delay shift misses there as before, 3.71 ns at ss_cold_hv and 2.55 ns at
+ss_rc_low. In study runs the current drawn while disabled stayed at 0.04 uA at
 ss_cold and 0.43 uA at ff_hot, as before. At ss_cold and 1.98 V it is 0.96 uA in the earlier
 circuit as well. The planted blanking fault, now run in place of ready at the clock gate,
 still gives no clock edge in the powerup bench at tt, ss_cold and ff_hot.

@@ -35,12 +35,12 @@ and logic. The supply cancels in the tap ratio.
 | Leaf | Contents |
 | --- | --- |
 | hoiro_divider | res_high_po top and middle, two complementary binary-weighted res_generic_nd sections that slide the vi tap, pfet power-down header, MIM filter capacitors |
-| hoiro_v2i | five-transistor OTA (160/2 um pfet pair, 24/16 um nfet loads, 9.7 uA tail), nfet follower, 4.2 pF compensation, own bias leg |
+| hoiro_v2i | five-transistor OTA (160/2 um pfet pair, 24/16 um nfet loads, 9.7 uA tail), nfet follower, 4.3 pF on the follower gate, own bias leg, charge kicks into the bias, the follower gate, d1 and pcas at enable |
 | hoiro_trimres | 285 r fixed plus seven binary-weighted segments built from one res_high_po unit of 32 r (two in series for 64 r, 2 to 32 in parallel below 32 r), each bypassed by an nfet scaled with its segment |
 | hoiro_mirror | pfet low-voltage cascode mirror whose two main devices swap input and output roles with the phase, output cascode steered to the running ramp, series-resistor cascode bias |
 | hoiro_caps | two 6.6 pF cap_mim_m3_1 capacitors with nfet reset switches, and on each a 1 pF and a 2 pF unit that the coarse code switches in |
 | hoiro_comparator | input swap switches, 24/0.75 um pfet pair in its own well with 4/8 um nfet loads and a 450 kohm clamp, 0.5/1 um gain stage, inverters, output polarity swap; drawn in Magic (layout/) |
-| hoiro_logic | sky130_fd_sc_hd toggle flip-flop, blanking started by the phase change (about 100 ns), break-before-make phases, trim buffers, clock buffer |
+| hoiro_logic | sky130_fd_sc_hd toggle flip-flop, blanking started by the phase change (about 100 ns), break-before-make phases, start delay (run, 0.65 to 0.9 us after en) that holds both capacitors in reset, trim buffers, clock buffer |
 
 The leaves are xschem schematics in `xschem/`. The top level `spice/hoiro.spice` joins them
 with estimated wire loads. The trim law is f proportional to (285 + code)/(412 - code): the
@@ -78,6 +78,8 @@ edge delay of that phase, from parameters that the model bench (`python/hoiro/mo
 takes from block runs at the same corner: a DC sweep of the reference path over every code,
 and transients of the oscillator opened between comparator and logic for the ramp
 capacitance and the delays, at every coarse code and over a grid of supply and temperature.
+Those transients start their drive pulses at the first trip of C1 after the start delay, so
+every measured ramp follows ramps that ended at their trips.
 The bench then runs the engine on the model in Icarus and compares the model with the whole
 oscillator on transistors.
 
@@ -153,8 +155,9 @@ every corner.
 The crossings of the ranges (`make crossings`, outside the sign-off) are recorded in
 doc/design_notes.rst. One row misses there and stands in `signoff/pending`, the delay shift
 with slow devices at -40 C (3.71 ns with high passives at 1.98 V, the ss_cold case, and
-2.62 ns with low passives at 1.62 V). The largest trim step at the crossings is 0.576%
-(`make crossings`, 2026-12-24). It was 0.640% with fast devices and high passives before
+2.55 ns with low passives at 1.62 V). On the circuit with the start delay the largest trim
+step at the crossings is 0.581%, the lowest loop phase margin 51.9 deg and the longest
+start-up 3.44 us (`make crossings`, 2026-12-24). It was 0.640% with fast devices and high passives before
 the trim resistor was built from one unit.
 
 The comparator core measures 3987 um2 (signoff run of `signoff/hoiro_comparator.toml`, DRC
