@@ -243,10 +243,10 @@ corner, writes the parameter file, and runs the model in Icarus Verilog. You loa
 with the plusarg ``+hoiro_osc=FILE``. A parameter file describes one process corner.
 
 The model bench compares the model with whole-oscillator transients at codes 0, 64 and 127
-and at the engine's code, at the engine's coarse code. In the CI run of 034df09
+and at the engine's code, at the engine's coarse code. In the CI run of 9729f3f
 (2026-12-24, transistors with the extracted comparator) the model agreed within
-0.029%, 0.023% and 0.010% at the engine's code at tt, ss_cold and ff_hot, within 0.073% at
-the code ends, and within 0.023%, 0.081% and 0.277% at the engine's code at the far end of
+0.0001%, 0.028% and 0.005% at the engine's code at tt, ss_cold and ff_hot, within 0.097% at
+the code ends, and within 0.0001%, 0.078% and 0.277% at the engine's code at the far end of
 the temperature range (125, 125 and -40 C). The limit of the model_agreement row is 0.5%.
 
 Calibration engine
@@ -280,7 +280,7 @@ Plots
 -----
 
 ``doc/datasheet.py`` draws the plots from the same run folder as the table, the CI run of
-034df09 (2026-12-24): transistor points with the extracted comparator, and model curves
+9729f3f (2026-12-24): transistor points with the extracted comparator, and model curves
 from that run's model bench.
 
 .. figure:: frequency_code.png
@@ -312,7 +312,7 @@ Rows not met
 
 The comparator_delay_shift row bounds how much the sum of the two edge delays (tdA + tdB)
 moves from 1.62 to 1.98 V, at 2.5 ns. With the extracted comparator it moves 3.71 ns at
-ss_cold, 2.49 ns at tt and 1.71 ns at ff_hot (CI run of 034df09). The wiring capacitance of
+ss_cold, 2.47 ns at tt and 1.67 ns at ff_hot (CI run of 9729f3f). The wiring capacitance of
 the drawn comparator slows two internal nodes, and the tail and gain-stage currents follow
 the supply, so each slow node adds a delay that falls as the supply rises. Three attempts on
 the gain stage, the clamp and the currents and two floorplans did not meet it. The best

@@ -1496,6 +1496,11 @@ sample:
   2.618 us, powerup 1.675 us, trim step 0.5706%, model agreement 0.03% and calibration
   0.1984%, mismatch over two samples within the earlier ranges.
 
+With these changes and the start-up circuit below, ``.ci/run`` on a clean clone with an
+empty HOME took 11.3 minutes on 8 cores (9729f3f, the machine to itself) and 38.2 minutes
+held to two cores with ``taskset -c 0,1`` (bbec22c, with study runs on the other six cores),
+73.4 minutes of CPU each. The README lists the CPU time of each bench.
+
 Reference start-up
 ------------------
 

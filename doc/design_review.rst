@@ -451,6 +451,8 @@ only the specification and that plan and worked concrete cases through it.
        comparator and the reference path, the model's step row on a short code-law bench,
        a trim search from the sweep's prediction, and a power-up bench of one copy a run on a
        5 us ramp (design notes, Shorter sign-off). Every row, corner and sample count stays.
+       CI then took 11.3 minutes on 8 cores (9729f3f) and 38.2 minutes held to two cores
+       (bbec22c), 73.4 minutes of CPU each.
      - the CI run's time, recorded in the README
    * - 49
      - The model's opened-oscillator runs let the first ramp of C1 run on to the supply
