@@ -185,9 +185,10 @@ Start-up
 The oscillator starts when en rises. Charge steps at enable bring the converter and the
 mirror's bias near their working levels within a few hundred nanoseconds, and an internal
 start delay holds both capacitors in reset until about 0.65 us (ff_hot) to 0.9 us (ss_cold)
-after en. The first ramp then starts on a settled current, and clk gives its first edge
-about one half period later (1.09 us at ff_hot, 1.36 us at tt, 1.68 us at ss_cold, code 0,
-coarse code 0). While en is low, clk stays low. The startup row counts from the rising edge
+after en (startup bench waveforms, 2026-12-24, in the design notes). The first ramp then
+starts on a settled current, and clk gives its first edge about one half period later
+(1.09 us at ff_hot, 1.36 us at tt, 1.68 us at ss_cold, code 0, coarse code 0, first_edge_us
+of the startup bench in the CI run of 9729f3f). While en is low, clk stays low. The startup row counts from the rising edge
 of en to the end of the first period after which every period lies within 1% of the settled
 period, at coarse code 0 and trim code 0, the setting of a part whose trim is not loaded
 yet. The powerup_start row covers a slow supply ramp from 0.7 V

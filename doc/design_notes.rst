@@ -1609,6 +1609,16 @@ ss_cold and 0.43 uA at ff_hot, as before. At ss_cold and 1.98 V it is 0.96 uA in
 circuit as well. The planted blanking fault, now run in place of ready at the clock gate,
 still gives no clock edge in the powerup bench at tt, ss_cold and ff_hot.
 
+A study copy of the ss_cold startup deck that also saves vth, cmp, ready, qw, sa, sb and pol
+(2026-12-24, the deck that ``signoff sim`` wrote, with the same .spiceinit) was read as a
+waveform. cmp is high for the first 0.1 us while the comparator wakes, and nothing toggles,
+because run is low. C1 is released at 0.9 us, and from then on each of the seven toggles has
+one cmp pulse, ready falls with the toggle and returns 120 to 171 ns later, and the resets
+alternate with the phases. The ramps peak at 259.0 and 255.7 mV against vth of 252.0 and
+250.2 mV, the half periods alternate between 793.3 and 811.8 ns, and vth dips by 14.4 and
+20.8 mV after the two phase changes, as recorded for the earlier circuit in Whole
+oscillator at ss_cold.
+
 Model ramps after a ramp left running
 -------------------------------------
 

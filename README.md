@@ -40,7 +40,7 @@ and logic. The supply cancels in the tap ratio.
 | hoiro_mirror | pfet low-voltage cascode mirror whose two main devices swap input and output roles with the phase, output cascode steered to the running ramp, series-resistor cascode bias |
 | hoiro_caps | two 6.6 pF cap_mim_m3_1 capacitors with nfet reset switches, and on each a 1 pF and a 2 pF unit that the coarse code switches in |
 | hoiro_comparator | input swap switches, 24/0.75 um pfet pair in its own well with 4/8 um nfet loads and a 450 kohm clamp, 0.5/1 um gain stage, inverters, output polarity swap; drawn in Magic (layout/) |
-| hoiro_logic | sky130_fd_sc_hd toggle flip-flop, blanking started by the phase change (about 100 ns), break-before-make phases, start delay (run, 0.65 to 0.9 us after en) that holds both capacitors in reset, trim buffers, clock buffer |
+| hoiro_logic | sky130_fd_sc_hd toggle flip-flop, blanking started by the phase change (about 100 ns), break-before-make phases, start delay (run, 0.65 to 0.9 us after en in the startup bench at ff_hot and ss_cold, doc/design_notes.rst) that holds both capacitors in reset, trim buffers, clock buffer |
 
 The leaves are xschem schematics in `xschem/`. The top level `spice/hoiro.spice` joins them
 with estimated wire loads. The trim law is f proportional to (285 + code)/(412 - code): the
