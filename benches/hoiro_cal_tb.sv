@@ -41,12 +41,22 @@ module hoiro_cal_tb;
   real gap = 1.0;
   bit running = 1'b0;
 
+  // Ramp capacitance of each coarse code with 0.5 pF of parasitic and comparator delay, in pF
+  function automatic real ramp_pf(input int c);
+    case (c)
+      0: ramp_pf = 5.8 + 0.5;
+      1: ramp_pf = 7.4 + 0.5;
+      2: ramp_pf = 9.4 + 0.5;
+      default: ramp_pf = 11.0 + 0.5;
+    endcase
+  endfunction
+
   function automatic real f64(input real base, input int c);
-    f64 = base * (6.6 + 1.0) / (6.6 + c);
+    f64 = base * ramp_pf(1) / ramp_pf(c);
   endfunction
 
   function automatic real law(input real base, input int c, input real code);
-    law = f64(base, c) * ((285.0 + code) / (412.0 - code)) / ((285.0 + 64.0) / (412.0 - 64.0)) * (code >= 63.5 ? gap : 1.0);
+    law = f64(base, c) * ((496.0 + code) / (623.0 - code)) / ((496.0 + 64.0) / (623.0 - 64.0)) * (code >= 63.5 ? gap : 1.0);
   endfunction
 
   // Base that puts a given frequency at a fractional code of one coarse code

@@ -1,7 +1,7 @@
 * HOIRO testbench core
 * The supply, enable, trim code and coarse code follow the nodes vdd, code and coarse, so a
 * control loop can alter vdd, vcode or vcoarse alone between runs. Coarse code 1 is the
-* 7.6 pF setting.
+* 7.4 pF setting.
 
 .include spice/hoiro.spice
 

@@ -45,7 +45,7 @@ vramp2 ich2_ref 0 {0.08 * vsup}
 
 * Seed the first point. Without it the first point fails at ss, -40 C, 1.98 V, and at tt it
 * lands loosely on the solution, so that most later points fall back on source stepping.
-.nodeset v(vth_ref)={0.155 * vsup} v(vi_ref)={0.037 * vsup} v(rs_ref)={0.037 * vsup}
+.nodeset v(vth_ref)={0.155 * vsup} v(vi_ref)={0.047 * vsup} v(rs_ref)={0.047 * vsup}
 + v(pcas_ref)={vsup - 1.22} v(pbias_ref)={vsup - 1.12}
 
 .control

@@ -59,14 +59,14 @@ Block diagram
    * - hoiro_v2i
      - five-transistor OTA and nfet follower with 4.2 pF compensation and its own bias leg
    * - hoiro_trimres
-     - 285 r fixed and seven binary-weighted segments built from one res_high_po unit, each
-       bypassed by an nfet scaled with its segment
+     - 496 r fixed and seven binary-weighted segments built from one res_high_po_5p73 unit
+       of 16 r, each bypassed by an nfet scaled with its segment
    * - hoiro_mirror
      - pfet low-voltage cascode mirror with swapped main devices and the output cascode
        steered to the running ramp
    * - hoiro_caps
-     - two 6.6 pF MIM capacitors with nfet reset switches, and on each a 1 pF and a 2 pF unit
-       that the coarse code switches in
+     - two 5.8 pF MIM capacitors with nfet reset switches, and on each a 1.6 pF and a 3.6 pF
+       unit that the coarse code switches in
    * - hoiro_comparator
      - input swap switches, pfet pair in its own well with a clamped nfet load, gain stage,
        inverters and output polarity swap, drawn in Magic
@@ -100,8 +100,8 @@ Ports
        highest.
    * - coarse0, coarse1
      - input
-     - Coarse code n (coarse1 is the MSB) sets each timing capacitor to 6.6 + n pF, so
-       code 0 is the fastest setting.
+     - Coarse code 0 to 3 (coarse1 is the MSB) sets each timing capacitor to 5.8, 7.4, 9.4 or
+       11.0 pF, so code 0 is the fastest setting.
    * - clk
      - output
      - Oscillator output, the phase of the toggle flip-flop, buffered by a kit cell
@@ -155,15 +155,20 @@ frequency follows the law
 
 .. math::
 
-   f \propto \frac{285 + code}{412 - code}
+   f \propto \frac{496 + code}{623 - code}
 
-Code 0 gives 0.69 times and code 127 gives 1.44 times the frequency of code 64, a span of
-2.09. The steps between adjacent codes lie between about 0.5% and 0.58%, so the nearer of
-the two codes beside the target is within about 0.29% of it. Every step of the coarse code
-adds 1 pF to each ramp and lowers the frequency by about 12%. The four coarse ranges overlap
-widely, and at every corner one of them puts 1 MHz well inside codes 0 to 127. The
-production procedure takes the coarse code whose frequency at code 64 lies nearest 1 MHz
+Code 0 gives 0.81 times and code 127 gives 1.23 times the frequency of code 64, a span of
+1.58 by the law and about 1.52 with the switches' resistance. Every step between adjacent
+codes is near 0.34%, so the nearer of the two codes beside the target is within about 0.17%
+of it. The coarse code sets each ramp to 5.8, 7.4, 9.4 or 11.0 pF, and adjacent coarse ranges
+differ by about 25%. They overlap, and at every corner, split resistor corners included, one
+of them puts 1 MHz inside codes 0 to 127 with both 5% marks met. The production procedure
+takes the coarse code whose frequency at code 64 lies nearest 1 MHz
 (``doc/trim_procedure.rst``).
+
+The mismatch figures use the kit's mismatch models of the transistors, res_high_po and MIM
+capacitors. The kit gives the divider's res_generic_nd no mismatch term, so those resistors
+carry a stated body mismatch of 2.06 %um over the square root of their area.
 
 Electrical characteristics
 --------------------------

@@ -1656,3 +1656,91 @@ results with pass 0 (``signoff sim signoff/hoiro.toml model`` at each corner, 20
      - 0.0578, 0.0024, 0.0974%
      - 0.0052%
      - coarse 3, code 44, 0.1119%
+
+Fifth revision
+==============
+
+These notes record the work that put the trim law, its units, the coarse ladder and every
+passive of the reference path on sizes that the kit's layout generators draw. Study decks
+were run on 2026-12-24 with the cells of the CI run of 9729f3f, the new trim resistor,
+divider and capacitors swapped in, through the project's own command benches (trimrange,
+split, points) and DC sweeps of ``benches/trim_sweep.sp``. They were not committed.
+
+Trim step under mismatch
+------------------------
+
+The old law (285 + code)/(412 - code) steps 0.574 to 0.594% by itself, and the 2/9.29 um
+res_high_po unit of 32 r gave the carry from 63 to 64 a sigma of 0.108%, so 14 of 30
+mismatch samples stepped more than 0.6%. Two things were changed together. The law became
+(496 + code)/(623 - code), whose nominal steps are 0.358 to 0.363%, and the trim unit became
+res_high_po_5p73 of 8.44 um (16 r, r near 34 ohm at tt). Its body and head each give about
+1.5 ohm of sigma, so the carry's sigma from the trim resistor fell to about 0.03% of f. The
+fixed part is eight 36.4 um pieces of the same width (62 r each). The divider's tap sections
+are res_generic_nd 2/5.675 um units (8 u, u near 42 ohm) and a fixed part of four 2/87.91 um
+pieces (496 u). Rmid (two res_high_po_1p41 of 97.91 um) and Rtop (eight of 203.64 um) keep
+the old resistances, so the poly share below vth, the divider current and vth are unchanged.
+
+The kit's res_generic_nd has no mismatch term. The mismatch benches give every diffusion
+resistor a stated body mismatch of 2.06 %um over the square root of its area
+(``python/hoiro/stated.py``). The largest step of 30 samples in study DC sweeps of the first
+attempt below was 0.404% without it, 0.418% with it and 0.460% with twice it.
+
+Three attempts were made on the range and the loop, all at tt, ss_cold and ff_hot:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Change
+     - Result
+   * - 1: ladder 5.8 pF fixed with 1.4 and 3.2 pF units, trim and divider switches widened
+       1.5 times to keep their shares of 0.02 and 0.04
+     - Steps 0.345 to 0.349% on a matched part, worst of 30 samples 0.418%. The fast split
+       part (poly low, diffusion high, ff_hot) gave 0.939 MHz at code 0 of coarse code 3,
+       1.1% inside its mark, so 3 sigma of reference mismatch would have missed it.
+   * - 2: units of 1.6 and 3.6 pF (reach 1.83) and r 2% lower, which the review of the change
+       also found (design review, row 58)
+     - The split parts gave 1.099 MHz at code 127 (ss_cold) and 0.910 MHz at code 0
+       (ff_hot), 4.7 and 4.2% beyond the marks. The loop's phase margin at ff_hot, code 127
+       fell to 49.9 deg, because the wider switches put about 1 pF more gate channel on rs
+       when every segment is bypassed.
+   * - 3 (kept): the old switch widths, so the trim switches carry 0.031 of their segments
+       and the divider switches 0.062, still two to one
+     - Phase margin 54.5 deg at ff_hot (study), steps 0.336 to 0.343%, worst of 30 samples
+       0.408%. supply_ends 0.432, 0.442 and 0.417% and drift_ends 1.729, 1.758 and 1.670% at
+       tt, ss_cold and ff_hot, against 0.466, 0.468, 0.199% and 1.744, 1.785, 1.702% before.
+       The switches take 0.031 x 127/496 = 0.8% of R at code 127, less than the old 0.89%,
+       because the fixed part is larger. Split parts 1.094 MHz at code 127 and 0.913 MHz at
+       code 0, 4.2 and 3.9% beyond the marks.
+
+Parallel units dropped by ngspice
+---------------------------------
+
+The first netlist from the schematics gave steps of up to 8.4% in the trim bench at tt (a
+2.6% step at every change of bit 0). The parallel units had been written as one instance with
+m = 16. The kit's fixed-width res_high_po models wrap the scalable model in a second
+subcircuit, and in the sign-off decks ngspice drops the m of the outer instance, so the 1 r
+segment was one unit of 16 r. A study deck of the same netlist honoured m in one context and
+not in another, so m is not used on these models at all. Parallel units are now a vector
+instance (Rs0[15:0]), one device each. The res_generic_nd and MIM models take m on their
+own elements and keep it.
+
+Bias resistors on the generators' widths
+----------------------------------------
+
+The converter's bias resistor (1/1076 um) became four res_high_po_1p41 of 378.6 um in series,
+the mirror's (1/94.13 um) one of 133.2 um, with the same resistance at tt. The comparator's
+clamp and the logic's two RC resistors were already 0.35 um wide and now use the
+res_high_po_0p35 device, the same model. When the converter's leg was redrawn, its enable
+switch's gate wire was left behind and the gate became a floating net, which the netlist
+showed (XMbsw nbr net5). The wire was moved with the switch.
+
+Capacitance on rs
+-----------------
+
+The trim units carry 0.106 fF/um2 of poly to substrate, about 6.4 fF a unit. The 37 units of
+the switched segments give 0.24 pF and the fixed part 0.19 pF, against 0.16 and 0.02 pF
+before. At code 127 every segment is bypassed, so at most the 0.24 pF of the segments and the
+upper end of the fixed part sit on rs beside the unchanged switches. The loop bench gave
+58.5 and 53.4 deg at codes 0 and 127 at ff_hot (``signoff sim signoff/hoiro.toml loop
+--corner ff_hot``, 2026-12-24), against 54.2 deg at code 127 before.

@@ -464,3 +464,140 @@ only the specification and that plan and worked concrete cases through it.
        pulses there, so no ramp runs past vth by more than the comparator's delay. Code 127
        then agrees within 0.0083% at tt.
      - model bench, every corner; tests of the first trip and the drive times
+   * - 50
+     - The trim step row is met only by a matched part. With 30 mismatch samples at tt the
+       largest step runs from 0.570 to 0.714%, and 14 samples step more than 0.6%. The carry
+       from 63 to 64 has a sigma of 0.108%, all of it from the 2/9.29 um trim units, while the
+       law itself already steps 0.574 to 0.594%.
+     - high
+     - The law (496 + code)/(623 - code) steps 0.358 to 0.363%, and the trim unit is
+       res_high_po_5p73 of 8.44 um, so the carry's sigma from the trim resistor is about
+       0.03%. A coarse ladder of wider reach makes up the smaller span (row 53). Largest step
+       0.342% at tt on a matched part and 0.3994% worst of 30 samples (``signoff sim``
+       trim and trim_mismatch, 2026-12-24; design notes, Trim step under mismatch).
+     - trim bench, every corner; trim_step_mismatch row, 30 samples at tt
+   * - 51
+     - The divider's res_generic_nd sections carry no mismatch in any run, because the kit's
+       model has none, so the diffusion part of the tap ratio was always held at its nominal
+       value.
+     - medium
+     - The mismatch benches give every res_generic_nd a stated body mismatch of 2.06 %um over
+       the square root of its area (the kit's measured figure for its 300 ohm/sq poly body,
+       twice its estimate for the implanted p-well resistor), following the kit's mismatch
+       switches. The README says which mismatch is the kit's and which is stated. Contacts
+       get none.
+     - mismatch and trim_mismatch benches; tests of the rewrite
+   * - 52
+     - No row covers the trim step of a mismatched part.
+     - medium
+     - trim_step_mismatch: the largest step of every sample of a DC sweep of the reference
+       path at tt, 30 samples, at most 0.6%, aimed at 0.48%.
+     - trim_mismatch bench
+   * - 53
+     - A finer law shrinks the span of each coarse code, so the old ladder (6.6 to 9.6 pF)
+       cannot reach the split corners.
+     - high
+     - 5.8 pF fixed with 1.6 and 3.6 pF units on the two coarse bits (5.8, 7.4, 9.4 and
+       11.0 pF). The split parts end 4.2 and 3.9% beyond the marks in the study decks (design
+       notes, Trim step under mismatch, attempt 3).
+     - trim and split benches, every corner
+   * - 54
+     - reference_mismatch_shift allowed 4% on the belief that the split corners leave about
+       5% beyond the marks, which no longer held (3.5%).
+     - medium
+     - The limit is 2.8%, the smaller margin that the new ladder leaves at the split corners
+       (3.8%) less 1% kept in hand.
+     - mismatch bench, 30 samples at tt
+   * - 55
+     - Resistors of 2 and 1 um width, res_generic_nd of 0.806 and 1.613 um length and MIM
+       plates of 57.4, 46 and 31.6 um cannot be drawn by the kit's generators, and LVS does not
+       compare resistor bodies.
+     - high
+     - Every resistor and capacitor is a fixed-width res_high_po (0.35, 1.41 or 5.73 um),
+       res_generic_nd of at least 2.1 um length or a MIM plate of at most 30 um, with units in
+       series or in parallel where a value needs it. ``layout/passives.toml`` holds each
+       device's model, width, length and count, and a test compares the netlists with it and
+       with the generators' grid.
+     - tests/test_passives.py on the leaf netlists of every build
+   * - 56
+     - The law and the ladder are written into the engine's testbench, the logic sweep, the
+       model bench and the searches as well as the circuit.
+     - medium
+     - The testbench's law and capacitances, the model's coarse capacitances, the sweep's
+       start point and the engine's comment moved with the circuit. The coarse port keeps two
+       bits, so the search and the engine's slowest coarse code are unchanged.
+     - logic bench, make logic-sweep, model and model_law benches
+   * - 57
+     - Larger units put more poly on rs, most of it at code 127, where the phase margin at
+       ff_hot was 54.2 deg.
+     - medium
+     - The segments carry 0.24 pF of poly and the fixed part 0.19 pF. With switches widened
+       to keep their shares the margin fell to 49.9 deg, so the switches keep their old
+       widths. 58.5 and 53.4 deg at codes 0 and 127 at ff_hot (design notes, Capacitance
+       on rs).
+     - loop bench, every corner, codes 0 and 127
+
+Review of the trim change
+-------------------------
+
+The change of law, units and ladder was reviewed before it was built, from the specification
+and the changed plan alone, by working the range, bridging, step and counting cases through
+them by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Finding
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 58
+     - With 1.4 and 3.2 pF coarse units the range rows hold at the split corners with 3 sigma
+       of reference mismatch only over a 2% window of the frequency scale, about 1% at each
+       end.
+     - high
+     - The units are 1.6 and 3.6 pF (reach 1.83), which leaves about 3.7% at each end. The
+       study decks confirmed the first ladder's 1.1% at the fast split part.
+     - split bench
+   * - 59
+     - The plan did not pin the frequency scale. With r near 35 ohm and 0.5 pF of parasitic
+       the typical part would sit 4% above the window.
+     - medium
+     - r was set from the study decks so that the typical part runs at 1.078 MHz at code 64
+       on coarse code 1, the window's centre.
+     - trim bench at tt
+   * - 60
+     - Bridging holds, but the 11% rule alone does not ensure it. Production trim and the
+       engine must pick the coarse code by the same rule.
+     - low
+     - Both keep the coarse code nearest 1 MHz at code 64 (the engine by counts). The worst
+       bridging margin is about 4.7% with the kept ladder.
+     - logic bench and sweep, trimmed bench
+   * - 61
+     - The chance that one of 30 samples steps more than 0.48% is about 10% by the stated
+       sigmas, so the aim should not gate.
+     - low
+     - The row gates at 0.6%. 0.48% is the aim, and the worst sample gave 0.3994%.
+     - trim_step_mismatch row
+   * - 62
+     - The finer law shortens the expected in-range error to about 5 counts. The 9 count
+       acceptance at an end still follows from the 0.5% row.
+     - low
+     - TOLERANCE stays at 9. The engine's comment gives 5 counts for a healthy part.
+     - logic bench
+   * - 63
+     - The divider uses res_generic_nd below vth where the specification describes poly, and
+       its mismatch rests on a stated coefficient.
+     - low
+     - Kept since the first cut for the drift null (design notes, Diffusion resistor breaks
+       the divider). The stated coefficient is in the README and the datasheet.
+     - drift and mismatch benches
+   * - 64
+     - The switches' share of R depends on the code, so drift and supply move away from code
+       64, and a typical part trims near code 42.
+     - low
+     - Codes 0 and 127 are covered by their own rows, and the fullrange bench measures the
+       part at the code its trim search picks.
+     - drift_ends, supply_ends and fullrange benches

@@ -81,8 +81,8 @@ the target and the code above it lies above. The engine measures both and keeps 
 one, a tie going to the lower code. At code 127 the upper measurement repeats code 127. The
 search takes nine windows.
 
-The steps of the trim law lie between about 0.5% and 0.58%, so the kept code is within
-about 0.29% of the target, plus one count (0.049%) of counting error and the error of the
+The steps of the trim law are near 0.34% (0.336 to 0.343% at the corners), so the kept code
+is within about 0.17% of the target, plus one count (0.049%) of counting error and the error of the
 reference.
 
 Time
@@ -92,7 +92,7 @@ A window lasts 145 oscillator periods (16 discarded, one to the start edge and 1
 A calibration takes 11 or 12 windows, about 1750 periods. At 1 MHz that is 1.7 ms.
 
 The slowest part that can still be trimmed reaches 1 MHz only at code 127 of coarse code 0.
-Its coarse code 1 runs at about 0.62 MHz and its coarse code 0 at code 64 at about 0.69 MHz,
+Its coarse code 1 runs at about 0.65 MHz and its coarse code 0 at code 64 at about 0.81 MHz,
 and its search trials rise from there to 1 MHz. The sum of 145 periods over its 12 windows
 is about 1.9 ms. A part that fails can take longer, because every one of its windows may run
 slowly. A window that does not saturate lasts at most about 0.58 ms (17 periods at 0.25 MHz

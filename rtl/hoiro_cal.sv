@@ -132,7 +132,7 @@ module hoiro_cal #(
     chosen_error = nearer ? error : held_error;
 
     // Fail any part whose kept code lies beyond TOLERANCE: a target outside the range, or inside a gap
-    // of the trim law. A healthy part lies within half a step and one count, about 7 counts.
+    // of the trim law. A healthy part lies within half a step and one count, about 5 counts.
     out_of_range = chosen_error > ACCEPTED;
   end
 

@@ -173,7 +173,7 @@ C {lab_pin.sym} -80 0 2 0 {name=l18 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 80 0 0 0 {name=l19 sig_type=std_logic lab=cs}
 C {lab_pin.sym} -180 0 0 0 {name=l20 sig_type=std_logic lab=a}
 C {lab_pin.sym} 180 0 2 0 {name=l21 sig_type=std_logic lab=b}
-C {sky130_fd_pr/res_high_po.sym} 0 70 1 0 {name=Rrl W=0.35 L=450 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 70 1 0 {name=Rrl L=450 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 40 3 0 {name=l22 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -80 160 0 1 {name=Mn1 L=8 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 80 160 0 0 {name=Mn2 L=8 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

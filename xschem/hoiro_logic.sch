@@ -128,7 +128,7 @@ C {sky130_stdcells/xor2_1.sym} 200 300 0 0 {name=xarm VGND=vss VNB=vss VPB=vdd V
 C {lab_pin.sym} 120 280 0 0 {name=l8 sig_type=std_logic lab=q}
 C {lab_pin.sym} 120 320 0 0 {name=l9 sig_type=std_logic lab=clkint}
 C {lab_pin.sym} 300 300 3 0 {name=l10 sig_type=std_logic lab=u}
-C {sky130_fd_pr/res_high_po.sym} 340 330 0 0 {name=Rrbl W=0.35 L=190 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 340 330 0 0 {name=Rrbl L=190 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 300 330 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 400 400 3 0 {name=l12 sig_type=std_logic lab=qrc}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 340 430 0 0 {name=Ccbl model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
@@ -240,7 +240,7 @@ N 1340 210 1340 230 {lab=vss}
 N 1340 180 1420 180 {lab=vss}
 N 1480 100 1540 100 {lab=run}
 C {lab_pin.sym} 1060 0 0 0 {name=l150 sig_type=std_logic lab=en}
-C {sky130_fd_pr/res_high_po.sym} 1140 30 0 0 {name=Rdl W=0.35 L=700 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1140 30 0 0 {name=Rdl L=700 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1100 30 0 0 {name=l151 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 130 0 0 {name=Cdl model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1140 180 1 0 {name=l152 sig_type=std_logic lab=vss}

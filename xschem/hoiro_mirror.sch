@@ -115,11 +115,11 @@ C {lab_pin.sym} 40 220 2 0 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 440 220 2 0 {name=l14 sig_type=std_logic lab=vdd}
 T {input cascode, its drain is the diode node} 60 290 0 0 0.2 0.2 {}
 T {128/1 um, low DIBL keeps the ratio over supply} 440 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -200 380 0 0 {name=Rrb W=1 L=94.13 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} -200 380 0 0 {name=Rrb L=133.2 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} -200 300 3 0 {name=l15 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} -240 380 0 0 {name=l16 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -220 440 0 0 {name=l17 sig_type=std_logic lab=pcas}
-T {31 kohm, 0.15 V of cascode bias at 4.8 uA} -340 470 0 0 0.2 0.2 {}
+T {31 kohm (1.41/133.2 um), 0.15 V of cascode bias at 4.8 uA} -340 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=Mt1 L=0.5 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 500 400 0 0 {name=Mt2 L=0.5 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 260 400 0 0 {name=l18 sig_type=std_logic lab=polb}

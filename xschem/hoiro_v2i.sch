@@ -29,10 +29,10 @@ N -280 -270 -280 -240 {}
 N -280 -240 -280 -200 {}
 N -280 -200 -280 -170 {}
 N -300 -140 -320 -140 {}
-N -280 -110 -280 -30 {}
-N -320 0 -340 0 {}
-N -280 0 -260 0 {}
-N -280 30 -280 380 {}
+N -280 70 -280 210 {}
+N -320 240 -340 240 {}
+N -280 240 -260 240 {}
+N -280 270 -280 380 {}
 N -120 -330 -120 -420 {}
 N -120 -300 -100 -300 {}
 N -160 -300 -180 -300 {}
@@ -103,14 +103,24 @@ C {lab_pin.sym} -440 -420 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -440 380 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} -300 -300 0 0 {name=Mbd L=2 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -260 -300 2 0 {name=l3 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} -280 -140 0 0 {name=Rrb W=1 L=1076 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} -280 -140 0 0 {name=Rrb0 L=378.6 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} -280 -80 0 0 {name=Rrb1 L=378.6 model=res_high_po_1p41 spiceprefix=X mult=1}
+N -300 -80 -320 -80 {}
+C {lab_pin.sym} -320 -80 0 0 {name=l51 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} -280 -20 0 0 {name=Rrb2 L=378.6 model=res_high_po_1p41 spiceprefix=X mult=1}
+N -300 -20 -320 -20 {}
+C {lab_pin.sym} -320 -20 0 0 {name=l52 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_1p41.sym} -280 40 0 0 {name=Rrb3 L=378.6 model=res_high_po_1p41 spiceprefix=X mult=1}
+N -300 40 -320 40 {}
+C {lab_pin.sym} -320 40 0 0 {name=l53 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -320 -140 0 0 {name=l4 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -300 0 0 0 {name=Mbsw L=0.5 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -280 -110 0 0 {name=l5 sig_type=std_logic lab=nbr}
-C {lab_pin.sym} -340 0 0 0 {name=l6 sig_type=std_logic lab=en}
-C {lab_pin.sym} -260 0 2 0 {name=l7 sig_type=std_logic lab=vss}
-T {350 kohm, bias leg near 2.4 uA} -440 -100 0 0 0.2 0.2 {}
-T {enable switch} -250 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -300 240 0 0 {name=Mbsw L=0.5 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 140 0 0 {name=l5 sig_type=std_logic lab=nbr}
+C {lab_pin.sym} -340 240 0 0 {name=l6 sig_type=std_logic lab=en}
+C {lab_pin.sym} -260 240 2 0 {name=l7 sig_type=std_logic lab=vss}
+T {350 kohm, bias leg near 2.4 uA:} -620 -100 0 0 0.2 0.2 {}
+T {four res_high_po 1.41/378.6 um} -620 -80 0 0 0.2 0.2 {}
+T {enable switch} -250 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -140 -300 0 0 {name=Mbpu L=0.5 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -100 -300 2 0 {name=l8 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -180 -300 0 0 {name=l9 sig_type=std_logic lab=en}

@@ -6,14 +6,16 @@ import sys
 import numpy as np
 
 from .runner import Setting, SimulationError, simulate
+from .stated import StatedError, with_stated_mismatch
 from .waveform import MeasureError, check_running, crossings, read
 
 LEAVES = ("hoiro_divider", "hoiro_v2i", "hoiro_trimres", "hoiro_mirror", "hoiro_caps", "hoiro_comparator", "hoiro_logic")
 COMPARATOR = "hoiro_comparator"
 CODE = 64
 
-# The divider, converter, trim resistor and mirror keep their mismatch in the reference runs. The
-# swaps act over a whole period, so only a whole-oscillator run shows how much of it cancels.
+# The divider, converter, trim resistor and mirror keep their mismatch in the reference runs, and
+# the divider's diffusion resistors their stated one. The swaps act over a whole period, so only a
+# whole-oscillator run shows how much of it cancels.
 REFERENCE = ("hoiro_divider", "hoiro_v2i", "hoiro_trimres", "hoiro_mirror")
 TEMPERATURES = (-40, 125)
 SUPPLIES = (1.62, 1.98)
@@ -96,7 +98,7 @@ def netlist_copy(source, target, cells):
         text = source.read_text()
     except OSError as error:
         raise NetlistError(f"{source}: {error.strerror}") from None
-    target.write_text(hold_matched(text, cells))
+    target.write_text(with_stated_mismatch(hold_matched(text, cells)))
     return target
 
 
@@ -146,7 +148,7 @@ def main():
         shift = worst_percent([nominal], matched_run.frequency)
         drift = worst_percent(hot_cold, nominal)
         supply = worst_percent(supplies, nominal)
-    except (SimulationError, MeasureError, NetlistError) as error:
+    except (SimulationError, MeasureError, NetlistError, StatedError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

@@ -40,8 +40,7 @@ CORNER_POINTS = ((64, 0), (64, 1), (64, 2), (64, 3), (0, 1), (127, 1))
 # the start delay ends within about 0.9 us at the corners, so pass 0 runs START_WAIT plus two
 # estimated ramps. The first ramp of C2 is not measured.
 START_WAIT = 1.5e-6
-NOMINAL_CAPACITANCE = 6.6e-12
-COARSE_STEP = 1e-12
+COARSE_CAPACITANCE = (5.8e-12, 7.4e-12, 9.4e-12, 11.0e-12)
 PARASITIC_GUESS = 0.5e-12
 MARGIN = 1.10
 GAP = 30e-9
@@ -245,7 +244,7 @@ def ramp_runs(setting, current, threshold):
 
     # Estimate each ramp from the sweep and the drawn capacitance
     def estimate(point):
-        capacitance = NOMINAL_CAPACITANCE + point.coarse * COARSE_STEP + PARASITIC_GUESS
+        capacitance = COARSE_CAPACITANCE[point.coarse] + PARASITIC_GUESS
         return capacitance * threshold[point.code] / current[point.code]
 
     run_ramps(setting, [(point, (), start_stop(estimate(point))) for point in points], "ramps_pass0")

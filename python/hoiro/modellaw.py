@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from . import cli, decks
-from .model import (CHECKED_CODES, COARSE_CODES, COARSE_STEP, GRID_TEMPERATURE, GRID_VDD, NOMINAL_CAPACITANCE, SWEEP,
+from .model import (CHECKED_CODES, COARSE_CAPACITANCE, COARSE_CODES, GRID_TEMPERATURE, GRID_VDD, SWEEP,
                     largest_step, parameter_text, reference_sweep, run_model)
 from .runner import Setting, SimulationError
 from .waveform import CircuitError, MeasureError
@@ -20,7 +20,7 @@ def law_parameters(current, threshold, vi):
     flat along the code, the edge delays are zero, and the grid is flat. The delays add the same
     time to every period, so leaving them out can only make the steps larger.
     """
-    ceff = [NOMINAL_CAPACITANCE + coarse * COARSE_STEP for coarse in range(COARSE_CODES)]
+    ceff = list(COARSE_CAPACITANCE)
     flat = [1.0] * len(CHECKED_CODES)
     zero = [0.0] * COARSE_CODES
     grid = [(1.0, 1.0, 1.0)] * (len(GRID_VDD) * len(GRID_TEMPERATURE))

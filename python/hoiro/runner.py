@@ -29,7 +29,7 @@ STEP = "5n"
 CODES = range(128)
 COARSE_CODES = range(4)
 
-# Coarse code 1 gives 7.6 pF timing capacitors, the setting of the fixed-code benches.
+# Coarse code 1 gives 7.4 pF timing capacitors, the setting of the fixed-code benches.
 NOMINAL_COARSE = 1
 
 LOG_ERRORS = re.compile(

@@ -11,6 +11,7 @@ xenb en vss vss vdd vdd en_b sky130_fd_sc_hd__inv_1
 
 .subckt hoiro_divider en_b vdd vss vth vi
 XRrtop vth vdd vss sky130_fd_pr__res_high_po W=1 L=4647 mult=1 m=1
+XRafix vi vss vss sky130_fd_pr__res_generic_nd W=2 L=87.91 mult=1 m=1
 .ends hoiro_divider
 
 .SUBCKT hoiro_v2i en vi vdd vss

@@ -34,19 +34,21 @@ and logic. The supply cancels in the tap ratio.
 
 | Leaf | Contents |
 | --- | --- |
-| hoiro_divider | res_high_po top and middle, two complementary binary-weighted res_generic_nd sections that slide the vi tap, pfet power-down header, MIM filter capacitors |
+| hoiro_divider | res_high_po_1p41 top and middle, two complementary binary-weighted res_generic_nd sections of one 2/5.675 um unit (8 u) that slide the vi tap over a 496 u fixed part, pfet power-down header, MIM filter capacitors |
 | hoiro_v2i | five-transistor OTA (160/2 um pfet pair, 24/16 um nfet loads, 9.7 uA tail), nfet follower, 4.3 pF on the follower gate, own bias leg, charge kicks into the bias, the follower gate, d1 and pcas at enable |
-| hoiro_trimres | 285 r fixed plus seven binary-weighted segments built from one res_high_po unit of 32 r (two in series for 64 r, 2 to 32 in parallel below 32 r), each bypassed by an nfet scaled with its segment |
+| hoiro_trimres | 496 r fixed plus seven binary-weighted segments built from one res_high_po_5p73 unit of 16 r, 8.44 um long (four in series for 64 r, two for 32 r, 2 to 16 in parallel below 16 r), each bypassed by an nfet scaled with its segment |
 | hoiro_mirror | pfet low-voltage cascode mirror whose two main devices swap input and output roles with the phase, output cascode steered to the running ramp, series-resistor cascode bias |
-| hoiro_caps | two 6.6 pF cap_mim_m3_1 capacitors with nfet reset switches, and on each a 1 pF and a 2 pF unit that the coarse code switches in |
+| hoiro_caps | two 5.8 pF cap_mim_m3_1 capacitors (four 26.8 um plates) with nfet reset switches, and on each a 1.6 pF and a 3.6 pF unit that the coarse code switches in |
 | hoiro_comparator | input swap switches, 24/0.75 um pfet pair in its own well with 4/8 um nfet loads and a 450 kohm clamp, 0.5/1 um gain stage, inverters, output polarity swap; drawn in Magic (layout/) |
 | hoiro_logic | sky130_fd_sc_hd toggle flip-flop, blanking started by the phase change (about 100 ns), break-before-make phases, start delay (run, 0.65 to 0.9 us after en in the startup bench at ff_hot and ss_cold, doc/design_notes.rst) that holds both capacitors in reset, trim buffers, clock buffer |
 
-The leaves are xschem schematics in `xschem/`. The top level `spice/hoiro.spice` joins them
-with estimated wire loads. The trim law is f proportional to (285 + code)/(412 - code): the
-code moves vi up the divider and shortens R at the same time. Each step of the coarse code
-lowers f by about 12%, so the four coarse ranges overlap widely and every corner, split
-resistor corners included, has a coarse code that puts 1 MHz well inside codes 0 to 127. The
+The leaves are xschem schematics in `xschem/`. The trim resistor and the divider are written by
+`xschem/ladders.py` from its table of sizes, so a size is changed there and the script run again. The top level `spice/hoiro.spice` joins them
+with estimated wire loads. The trim law is f proportional to (496 + code)/(623 - code): the
+code moves vi up the divider and shortens R at the same time, and every step is near 0.36%.
+The coarse code sets each ramp to 5.8, 7.4, 9.4 or 11.0 pF, so adjacent coarse ranges differ
+by about 25% and overlap, and every corner, split resistor corners included, has a coarse
+code that puts 1 MHz inside codes 0 to 127 with both 5% marks met. The
 production procedure sets the coarse code first (the one whose f at trim code 64 lies
 nearest 1 MHz) and then runs the 7-bit search.
 
@@ -58,7 +60,7 @@ nearest 1 MHz) and then runs the 7-bit search.
 | vss | ground | |
 | en | input | High runs the oscillator. Low powers every branch down, resets the phase and discharges both capacitors. |
 | trim0 to trim6 | input | Trim code, trim6 is the MSB. Code 0 gives the lowest frequency and code 127 the highest. |
-| coarse0, coarse1 | input | Coarse code n (coarse1 is the MSB) sets each timing capacitor to 6.6 + n pF, so code 0 is the fastest. The part powers up with code 0. |
+| coarse0, coarse1 | input | Coarse code 0 to 3 (coarse1 is the MSB) sets each timing capacitor to 5.8, 7.4, 9.4 or 11.0 pF, so code 0 is the fastest. The part powers up with code 0. |
 | clk | output | Oscillator output, the phase of the toggle flip-flop, buffered by a kit cell |
 
 ## Calibration engine and model
@@ -93,6 +95,15 @@ Magic). The other leaves ran as schematics with estimated wire loads, and the in
 wiring of the top level is not drawn, so its loads in `spice/hoiro.spice` stay estimates.
 The jitter figure is an estimate from .noise runs. The trim rows run at the coarse code that
 the production procedure picks at each corner (1, 0 and 3 at tt, ss_cold and ff_hot).
+
+The mismatch rows use the kit's mismatch models of every transistor, res_high_po and MIM
+capacitor. The kit gives res_generic_nd no mismatch term, so the mismatch and trim_mismatch
+benches give each of the divider's diffusion resistors a stated body mismatch of 2.06 %um
+over the square root of its area (the kit's measured figure for its 300 ohm/sq poly body, and
+twice its estimate for the implanted p-well resistor). Contacts of the diffusion resistors get
+no term. Every resistor and capacitor lies on the grid of the kit's layout generators, and
+`layout/passives.toml` lists each one's model, width, length and count, which a test checks
+against the netlists.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
