@@ -1744,3 +1744,63 @@ before. At code 127 every segment is bypassed, so at most the 0.24 pF of the seg
 upper end of the fixed part sit on rs beside the unchanged switches. The loop bench gave
 58.5 and 53.4 deg at codes 0 and 127 at ff_hot (``signoff sim signoff/hoiro.toml loop
 --corner ff_hot``, 2026-12-24), against 54.2 deg at code 127 before.
+
+Sign-off of the fifth revision
+------------------------------
+
+The CI run of 9bd3aaf (8 cores, clean clone, empty HOME, 2026-12-24) met every row but the
+pending delay shift. The rows that moved most against the CI run of 9729f3f:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Before (tt, ss_cold, ff_hot)
+     - Now
+   * - trim_step
+     - 0.571, 0.572, 0.563%
+     - 0.342, 0.343, 0.336%
+   * - trim_step_mismatch, worst of 30
+     - (0.714% in the review's sweep)
+     - 0.399%
+   * - split_trim_code127 at ss_cold, split_trim_code0 at ff_hot
+     - 1.087, 0.880 MHz
+     - 1.094, 0.913 MHz
+   * - period_jitter
+     - 0.653, 0.925, 0.802 ns
+     - 0.701, 0.993, 0.846 ns
+   * - full_range_accuracy (tt)
+     - 1.625%
+     - 1.978%
+   * - reference_mismatch_supply, worst of 30
+     - 0.369%
+     - 0.448%
+   * - loop_phase_margin
+     - 57.5, 62.0, 54.2 deg
+     - 56.5, 60.9, 53.4 deg
+   * - startup
+     - 2.573, 3.283, 1.983 us
+     - 2.130, 2.698, 1.656 us
+
+The jitter row takes the worst coarse code. At ss_cold that is coarse code 3, 11.0 pF where
+the old ladder stopped at 9.6 pF, so the part runs at about 0.57 MHz with 873 ns half periods
+and the mirror's and converter's current noise act over longer ramps (jitter bench at
+ss_cold: current term 0.72 ns, comparator 0.58 ns, vth 0.37 ns). Coarse code 0, the one that
+the ss_cold part is trimmed at, gives 0.61 ns. The row holds with 0.7% in hand.
+
+The typical part now trims at code 41 of coarse code 1, where the old one trimmed at code 60.
+Away from code 64 the switches' share of R no longer cancels against the divider's, and the
+full-range error after a trim at 1.8 V and 27 C rose to 1.978%, 21% inside its row. The
+reference_mismatch_supply row includes the stated mismatch of the diffusion resistors, which
+no run before held.
+
+``make crossings`` on 9bd3aaf (2026-12-24) met every row but the delay shift at ss_cold_hv
+(3.52 ns). The delay shift at ss_rc_low, 2.55 ns before, is now 2.39 ns and met. The largest
+trim step is 0.352% (ff_cold_hv_rc_low), the lowest phase margin 50.8 deg (ff_cold_hv_rc_low),
+the longest start-up 2.87 us (ff_rc_high) and the longest power-up 2.14 us (ss_cold_hv).
+``make logic-sweep`` with the new law (400 parts, seed 7919, 2026-12-24) missed no part.
+
+CI on 9bd3aaf took 14.9 minutes on 8 cores (99.9 minutes of CPU) and 44.3 minutes held to two
+cores (86.7 minutes of CPU), against 11.3 and 38.2 minutes before. The new trim_mismatch
+bench takes 12.7 minutes of CPU for its 30 DC sweeps, and the larger netlists of the trim
+resistor and the divider lengthen every whole-oscillator run a little.

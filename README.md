@@ -87,9 +87,8 @@ oscillator on transistors.
 
 ## Results
 
-The table holds the figures of the CI run of 9729f3f (`.ci/run` on a clean clone with an
-empty HOME, 2026-12-24, verdict SIGNOFF OPEN for both configurations). The same run on two
-cores (bbec22c, whose circuit and benches are the same) gave the same figure in every row.
+The table holds the figures of the CI run of 9bd3aaf (`.ci/run` on a clean clone with an
+empty HOME on 8 cores, 2026-12-24, verdict SIGNOFF OPEN for both configurations).
 Every bench that holds the comparator ran its extracted netlist (wiring capacitance from
 Magic). The other leaves ran as schematics with estimated wire loads, and the inter-block
 wiring of the top level is not drawn, so its loads in `spice/hoiro.spice` stay estimates.
@@ -107,35 +106,36 @@ against the netlists.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
-| trim_code0 | at most 0.95 MHz | 0.7230 | 0.6230 | 0.7890 |
-| trim_code127 | at least 1.05 MHz | 1.4441 | 1.2433 | 1.5671 |
-| trim_step | at most 0.6 % | 0.5706 | 0.5720 | 0.5625 |
-| temperature_drift | at most 2 % | 1.534 | 1.590 | 1.394 |
-| supply_sensitivity | at most 0.5 % | 0.293 | 0.309 | 0.258 |
-| comparator_mismatch (30 samples) | at most 0.1 % | 0.0423 |  |  |
-| period_jitter (estimate) | at most 1 ns rms | 0.653 | 0.925 | 0.802 |
-| startup (coarse code 0, code 0) | at most 5 us | 2.573 | 3.283 | 1.983 |
-| supply_current | at most 80 uA | 52.3 |  |  |
-| trimmed_accuracy | at most 0.5 % | 0.240 | 0.096 | 0.107 |
-| full_range_accuracy | at most 2.5 % | 1.625 |  |  |
-| loop_phase_margin | at least 45 deg | 57.5 | 62.0 | 54.2 |
-| loop_gain_margin | at least 10 dB | 24.7 | 25.7 | 23.7 |
-| supply_sensitivity_code_ends | at most 0.5 % | 0.466 | 0.468 | 0.199 |
-| temperature_drift_code_ends | at most 2 % | 1.744 | 1.785 | 1.702 |
-| comparator_delay_shift (pending) | at most 2.5 ns | 2.47 | 3.71 | 1.67 |
-| comparator_tail_margin | at least 0.15 V | 0.451 | 0.204 | 0.733 |
-| powerup_start | at most 5 us | 1.821 | 2.298 | 1.080 |
-| split_trim_code0 | at most 0.95 MHz | 0.7876 | 0.5462 | 0.8801 |
-| split_trim_code127 | at least 1.05 MHz | 1.2454 | 1.0872 | 1.7505 |
-| split_temperature_drift | at most 2 % | 1.897 | 1.894 | 1.351 |
-| split_supply_sensitivity | at most 0.5 % | 0.350 | 0.294 | 0.280 |
-| reference_mismatch_shift (30 samples) | at most 4 % | 1.049 |  |  |
-| reference_mismatch_drift (30 samples) | at most 2 % | 1.621 |  |  |
-| reference_mismatch_supply (30 samples) | at most 0.5 % | 0.369 |  |  |
+| trim_code0 | at most 0.95 MHz | 0.8724 | 0.8225 | 0.8177 |
+| trim_code127 | at least 1.05 MHz | 1.3285 | 1.2511 | 1.2428 |
+| trim_step | at most 0.6 % | 0.3420 | 0.3429 | 0.3360 |
+| temperature_drift | at most 2 % | 1.564 | 1.614 | 1.432 |
+| supply_sensitivity | at most 0.5 % | 0.298 | 0.313 | 0.269 |
+| comparator_mismatch (30 samples) | at most 0.1 % | 0.0583 |  |  |
+| period_jitter (estimate) | at most 1 ns rms | 0.701 | 0.993 | 0.846 |
+| startup (coarse code 0, code 0) | at most 5 us | 2.130 | 2.698 | 1.656 |
+| supply_current | at most 80 uA | 53.2 |  |  |
+| trimmed_accuracy | at most 0.5 % | 0.068 | 0.048 | 0.102 |
+| full_range_accuracy | at most 2.5 % | 1.978 |  |  |
+| loop_phase_margin | at least 45 deg | 56.5 | 60.9 | 53.4 |
+| loop_gain_margin | at least 10 dB | 25.0 | 26.1 | 24.1 |
+| supply_sensitivity_code_ends | at most 0.5 % | 0.432 | 0.442 | 0.420 |
+| temperature_drift_code_ends | at most 2 % | 1.730 | 1.757 | 1.670 |
+| comparator_delay_shift (pending) | at most 2.5 ns | 2.28 | 3.52 | 1.59 |
+| comparator_tail_margin | at least 0.15 V | 0.450 | 0.202 | 0.732 |
+| powerup_start | at most 5 us | 1.433 | 1.712 | 1.129 |
+| split_trim_code0 | at most 0.95 MHz | 0.8282 | 0.7209 | 0.9135 |
+| split_trim_code127 | at least 1.05 MHz | 1.2446 | 1.0942 | 1.3890 |
+| split_temperature_drift | at most 2 % | 1.921 | 1.912 | 1.320 |
+| split_supply_sensitivity | at most 0.5 % | 0.358 | 0.303 | 0.291 |
+| trim_step_mismatch (30 samples) | at most 0.6 % | 0.3994 |  |  |
+| reference_mismatch_shift (30 samples) | at most 2.8 % | 0.919 |  |  |
+| reference_mismatch_drift (30 samples) | at most 2 % | 1.635 |  |  |
+| reference_mismatch_supply (30 samples) | at most 0.5 % | 0.448 |  |  |
 | comparator_alone_delay_shift (pending) | at most 2.5 ns | 2.57 to 2.69 over the corners, 2.69 at ss_cold | | |
-| model_agreement (model against transistors at the engine's code) | at most 0.5 % | 0.0000 | 0.0279 | 0.0052 |
-| calibration (engine on the model, error from 1 MHz) | at most 0.5 % | 0.2405 | 0.0685 | 0.1119 |
-| model_trim_step (model) | at most 0.6 % | 0.5706 | 0.5720 | 0.5625 |
+| model_agreement (model against transistors at the engine's code) | at most 0.5 % | 0.0010 | 0.0059 | 0.0025 |
+| calibration (engine on the model, error from 1 MHz) | at most 0.5 % | 0.0665 | 0.0419 | 0.0990 |
+| model_trim_step (model) | at most 0.6 % | 0.3420 | 0.3429 | 0.3360 |
 | logic_bench (failed cases of 13) | at most 0 | 0 |  |  |
 | logic_reset (unknown output bits) | at most 0 | 0 |  |  |
 | flow_setup_slack (slow and fast corners, 5% derate) | at least 0 ns | 4.088 |  |  |
@@ -144,54 +144,56 @@ against the netlists.
 
 All four planted faults of `signoff/hoiro.toml` (three in circuits, one of which moves the
 model's step row, and one in the engine's RTL) and the planted layout fault were caught. The
-engine picked on the model coarse codes 1, 0 and 3 and codes 60, 87 and 44, and the
-transistors at those codes lie 0.240, 0.096 and 0.107% from 1 MHz. The engine routes on
+engine picked on the model coarse codes 1, 0 and 3 and codes 41, 59 and 61, and the
+transistors at those codes lie 0.068, 0.048 and 0.102% from 1 MHz. The engine routes on
 33168 um2 of die with 1878 cells before fill (CI run of 034df09; the engine has not changed
 since).
 
-The stretch rows missed (drift 1.59% against 1%, jitter 0.92 ns against 0.3 ns). The two
+The stretch rows missed (drift 1.61% against 1%, jitter 0.99 ns against 0.3 ns). The two
 delay-shift rows stand in `signoff/pending` after three recorded attempts each
 (doc/design_notes.rst). Every part of the specification is built. The delay shift is a
 budget for the supply rows, and those rows are met. Rows with less than 20% of the limit in
-hand are trim_step and model_trim_step (4.7%), split_temperature_drift at tt and ss_cold
-(5%), supply_sensitivity_code_ends at tt and ss_cold (6%), period_jitter at ss_cold (8%),
-temperature_drift_code_ends (11 to 15%) and reference_mismatch_drift (19%).
-split_trim_code127 at ss_cold lies 3.5% beyond its mark.
+hand are period_jitter at ss_cold (0.7%) and ff_hot (15%), split_temperature_drift at tt and
+ss_cold (4%), reference_mismatch_supply (10%), supply_sensitivity_code_ends (12 to 16%),
+temperature_drift_code_ends (12 to 17%), reference_mismatch_drift (18%) and
+temperature_drift at ss_cold (19%). The jitter row takes the worst coarse code, which at
+ss_cold is coarse code 3, where the part runs at about 0.57 MHz with 873 ns half periods and
+is never trimmed. At the split corners the trim range ends 3.8% (code 0, ff_hot) and 4.2%
+(code 127, ss_cold) beyond its marks.
 
 ## Run time
 
 | Run | Wall clock | CPU |
 | --- | --- | --- |
-| `.ci/run` on 8 cores (9729f3f) | 11.3 minutes (rows 9.3, planted faults 1.3) | 73.4 minutes |
-| `taskset -c 0,1 bash .ci/run` (bbec22c) | 38.2 minutes (rows 35.4, planted faults 2.0) | 73.4 minutes |
+| `.ci/run` on 8 cores (9bd3aaf) | 14.9 minutes (rows 12.8, planted faults 1.4) | 99.9 minutes |
+| `taskset -c 0,1 bash .ci/run` (9bd3aaf) | 44.3 minutes (rows 41.3, planted faults 2.3) | 86.7 minutes |
 
-Both runs were made on a clean clone with an empty HOME on 2026-12-24. The 8-core run had
-the machine to itself. The two-core run shared the machine with single-threaded study runs
-held to the other six cores. CPU time per bench of the sign-off, summed over its corners, is
-taken from the two-core run as the span of the file times of each run folder. Those spans
-add up to 70.0 minutes, against 73.4 minutes of CPU for the whole run with its tests,
-netlists and planted faults, so the runs there did not share their cores.
+Both runs were made on a clean clone with an empty HOME on 2026-12-24 and gave the same
+figure in every row. The 8-core run had the machine to itself. The two-core run shared the
+machine with `make crossings` held to the other six cores. CPU time per bench of the
+sign-off, summed over its corners and samples, is taken from the two-core run as the span of
+the file times of each run folder. Those spans add up to 82.3 minutes, against 86.7 minutes
+of CPU for the whole run with its tests, netlists and planted faults.
 
 | Bench | CPU, minutes | Bench | CPU, minutes |
 | --- | --- | --- | --- |
-| mismatch (30 samples at tt) | 25.0 | trim | 1.95 |
-| model | 13.6 | comparator_tail | 1.90 |
-| flow | 7.1 | trimmed | 1.62 |
-| split | 4.1 | supply | 1.15 |
-| jitter | 2.8 | drift | 1.08 |
-| powerup | 2.7 | fullrange (tt) | 1.07 |
-| supply_ends | 2.6 | startup | 0.38 |
-| drift_ends | 2.25 | comparator_delay | 0.32 |
-| current (tt) | 0.13 | model_law | 0.08 |
-| loop | 0.07 | logic | 0.05 |
+| mismatch (30 samples at tt) | 25.5 | trim | 2.02 |
+| model | 12.8 | trimmed | 1.54 |
+| trim_mismatch (30 samples at tt) | 12.7 | supply | 1.09 |
+| flow | 6.4 | drift | 1.06 |
+| split | 4.4 | fullrange (tt) | 0.98 |
+| jitter | 3.2 | startup | 0.39 |
+| powerup | 2.9 | comparator_delay | 0.33 |
+| drift_ends | 2.37 | current (tt) | 0.12 |
+| supply_ends | 2.29 | model_law | 0.12 |
+| comparator_tail | 2.07 | loop, logic | 0.07, 0.03 |
 
 The crossings of the ranges (`make crossings`, outside the sign-off) are recorded in
 doc/design_notes.rst. One row misses there and stands in `signoff/pending`, the delay shift
-with slow devices at -40 C (3.71 ns with high passives at 1.98 V, the ss_cold case, and
-2.55 ns with low passives at 1.62 V). On the circuit with the start delay the largest trim
-step at the crossings is 0.581%, the lowest loop phase margin 51.9 deg and the longest
-start-up 3.44 us (`make crossings`, 2026-12-24). The largest step was 0.640% with fast
-devices and high passives before the trim resistor was built from one unit.
+with slow devices at -40 C and high passives at 1.98 V (3.52 ns, the ss_cold case). With the
+trim law of 496 r the largest trim step at the crossings is 0.352%, the lowest loop phase
+margin 50.8 deg (fast devices at -40 C, low passives, 1.98 V) and the longest start-up
+2.87 us (`make crossings` on 9bd3aaf, 2026-12-24).
 
 The comparator core measures 3987 um2 (signoff run of `signoff/hoiro_comparator.toml`, DRC
 and LVS clean, planted layout fault caught by LVS).
