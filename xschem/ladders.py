@@ -54,8 +54,8 @@ LAST_CODE = 127
 SWITCH_LENGTH = 0.15
 
 # Unit values at tt and 27 C, quoted on the sheets
-TRIM_UNIT_OHMS = 545
-TAP_UNIT_OHMS = 336
+TRIM_UNIT_OHMS = 551
+TAP_UNIT_OHMS = 338
 
 HERE = Path(__file__).resolve().parent
 GENERATOR = "xschem/ladders.py"
