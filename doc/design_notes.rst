@@ -1725,6 +1725,13 @@ not in another, so m is not used on these models at all. Parallel units are now 
 instance (Rs0[15:0]), one device each. The res_generic_nd and MIM models take m on their
 own elements and keep it.
 
+The same drop hit the mismatch benches. Their stated-mismatch wrapper of res_generic_nd is a
+subcircuit around the kit's, and an instance of it with m = 8 gave one unit (337.6 ohm in a
+small deck instead of 42.2 ohm), while the sign-off decks of 9bd3aaf happened to honour the m
+(the vi steps of every trim_mismatch sample were near 0.184% a code). The rewrite now writes
+one wrapper instance for each parallel unit, so each unit also draws its own factor, as the
+kit's units do.
+
 Bias resistors on the generators' widths
 ----------------------------------------
 
