@@ -193,7 +193,7 @@ start delay holds both capacitors in reset until about 0.65 us (ff_hot) to 0.9 u
 after en (startup bench waveforms, 2026-12-24, in the design notes). The first ramp then
 starts on a settled current, and clk gives its first edge about one half period later
 (0.99 us at ff_hot, 1.22 us at tt, 1.48 us at ss_cold, code 0, coarse code 0, first_edge_us
-of the startup bench in the CI run of 9bd3aaf). While en is low, clk stays low. The startup row counts from the rising edge
+of the startup bench in the CI run of 0a2609a). While en is low, clk stays low. The startup row counts from the rising edge
 of en to the end of the first period after which every period lies within 1% of the settled
 period, at coarse code 0 and trim code 0, the setting of a part whose trim is not loaded
 yet. The powerup_start row covers a slow supply ramp from 0.7 V
@@ -249,7 +249,7 @@ corner, writes the parameter file, and runs the model in Icarus Verilog. You loa
 with the plusarg ``+hoiro_osc=FILE``. A parameter file describes one process corner.
 
 The model bench compares the model with whole-oscillator transients at codes 0, 64 and 127
-and at the engine's code, at the engine's coarse code. In the CI run of 9bd3aaf
+and at the engine's code, at the engine's coarse code. In the CI run of 0a2609a
 (2026-12-24, transistors with the extracted comparator) the model agreed within
 0.001%, 0.006% and 0.003% at the engine's code at tt, ss_cold and ff_hot, within 0.062% at
 the code ends, and within 0.047%, 0.063% and 0.153% at the engine's code at the far end of
@@ -286,7 +286,7 @@ Plots
 -----
 
 ``doc/datasheet.py`` draws the plots from the same run folder as the table, the CI run of
-9bd3aaf (2026-12-24): transistor points with the extracted comparator, and model curves
+0a2609a (2026-12-24): transistor points with the extracted comparator, and model curves
 from that run's model bench.
 
 .. figure:: frequency_code.png
@@ -318,7 +318,7 @@ Rows not met
 
 The comparator_delay_shift row bounds how much the sum of the two edge delays (tdA + tdB)
 moves from 1.62 to 1.98 V, at 2.5 ns. With the extracted comparator it moves 3.52 ns at
-ss_cold, 2.28 ns at tt and 1.59 ns at ff_hot (CI run of 9bd3aaf). The wiring capacitance of
+ss_cold, 2.28 ns at tt and 1.59 ns at ff_hot (CI run of 0a2609a). The wiring capacitance of
 the drawn comparator slows two internal nodes, and the tail and gain-stage currents follow
 the supply, so each slow node adds a delay that falls as the supply rises. Three attempts on
 the gain stage, the clamp and the currents and two floorplans did not meet it. The best

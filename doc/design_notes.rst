@@ -1756,7 +1756,8 @@ Sign-off of the fifth revision
 ------------------------------
 
 The CI run of 9bd3aaf (8 cores, clean clone, empty HOME, 2026-12-24) met every row but the
-pending delay shift. The rows that moved most against the CI run of 9729f3f:
+pending delay shift. The mismatch rows below come from the CI run of 0a2609a, whose stated
+mismatch writes one instance a diffusion unit; every other row of the two runs is the same. The rows that moved most against the CI run of 9729f3f:
 
 .. list-table::
    :header-rows: 1
@@ -1769,7 +1770,7 @@ pending delay shift. The rows that moved most against the CI run of 9729f3f:
      - 0.342, 0.343, 0.336%
    * - trim_step_mismatch, worst of 30
      - (0.714% in the review's sweep)
-     - 0.399%
+     - 0.402%
    * - split_trim_code127 at ss_cold, split_trim_code0 at ff_hot
      - 1.087, 0.880 MHz
      - 1.094, 0.913 MHz
@@ -1781,7 +1782,7 @@ pending delay shift. The rows that moved most against the CI run of 9729f3f:
      - 1.978%
    * - reference_mismatch_supply, worst of 30
      - 0.369%
-     - 0.448%
+     - 0.410%
    * - loop_phase_margin
      - 57.5, 62.0, 54.2 deg
      - 56.5, 60.9, 53.4 deg
@@ -1811,3 +1812,5 @@ CI on 9bd3aaf took 14.9 minutes on 8 cores (99.9 minutes of CPU) and 44.3 minute
 cores (86.7 minutes of CPU), against 11.3 and 38.2 minutes before. The new trim_mismatch
 bench takes 12.7 minutes of CPU for its 30 DC sweeps, and the larger netlists of the trim
 resistor and the divider lengthen every whole-oscillator run a little.
+CI on 0a2609a took 13.0 minutes on 8 cores (87.4 minutes of CPU) and 43.6 minutes held to two
+cores (84.3 minutes of CPU), each with the machine to itself.

@@ -473,7 +473,7 @@ only the specification and that plan and worked concrete cases through it.
      - The law (496 + code)/(623 - code) steps 0.358 to 0.363%, and the trim unit is
        res_high_po_5p73 of 8.44 um, so the carry's sigma from the trim resistor is about
        0.03%. A coarse ladder of wider reach makes up the smaller span (row 53). Largest step
-       0.342% at tt on a matched part and 0.3994% worst of 30 samples (``signoff sim``
+       0.342% at tt on a matched part and 0.4022% worst of 30 samples (``signoff sim``
        trim and trim_mismatch, 2026-12-24; design notes, Trim step under mismatch).
      - trim bench, every corner; trim_step_mismatch row, 30 samples at tt
    * - 51
@@ -579,7 +579,7 @@ them by hand.
      - The chance that one of 30 samples steps more than 0.48% is about 10% by the stated
        sigmas, so the aim should not gate.
      - low
-     - The row gates at 0.6%. 0.48% is the aim, and the worst sample gave 0.3994%.
+     - The row gates at 0.6%. 0.48% is the aim, and the worst sample gave 0.4022%.
      - trim_step_mismatch row
    * - 62
      - The finer law shortens the expected in-range error to about 5 counts. The 9 count

@@ -87,7 +87,7 @@ oscillator on transistors.
 
 ## Results
 
-The table holds the figures of the CI run of 9bd3aaf (`.ci/run` on a clean clone with an
+The table holds the figures of the CI run of 0a2609a (`.ci/run` on a clean clone with an
 empty HOME on 8 cores, 2026-12-24, verdict SIGNOFF OPEN for both configurations).
 Every bench that holds the comparator ran its extracted netlist (wiring capacitance from
 Magic). The other leaves ran as schematics with estimated wire loads, and the inter-block
@@ -111,7 +111,7 @@ against the netlists.
 | trim_step | at most 0.6 % | 0.3420 | 0.3429 | 0.3360 |
 | temperature_drift | at most 2 % | 1.564 | 1.614 | 1.432 |
 | supply_sensitivity | at most 0.5 % | 0.298 | 0.313 | 0.269 |
-| comparator_mismatch (30 samples) | at most 0.1 % | 0.0583 |  |  |
+| comparator_mismatch (30 samples) | at most 0.1 % | 0.0331 |  |  |
 | period_jitter (estimate) | at most 1 ns rms | 0.701 | 0.993 | 0.846 |
 | startup (coarse code 0, code 0) | at most 5 us | 2.130 | 2.698 | 1.656 |
 | supply_current | at most 80 uA | 53.2 |  |  |
@@ -128,10 +128,10 @@ against the netlists.
 | split_trim_code127 | at least 1.05 MHz | 1.2446 | 1.0942 | 1.3890 |
 | split_temperature_drift | at most 2 % | 1.921 | 1.912 | 1.320 |
 | split_supply_sensitivity | at most 0.5 % | 0.358 | 0.303 | 0.291 |
-| trim_step_mismatch (30 samples) | at most 0.6 % | 0.3994 |  |  |
-| reference_mismatch_shift (30 samples) | at most 2.8 % | 0.919 |  |  |
-| reference_mismatch_drift (30 samples) | at most 2 % | 1.635 |  |  |
-| reference_mismatch_supply (30 samples) | at most 0.5 % | 0.448 |  |  |
+| trim_step_mismatch (30 samples) | at most 0.6 % | 0.4022 |  |  |
+| reference_mismatch_shift (30 samples) | at most 2.8 % | 0.940 |  |  |
+| reference_mismatch_drift (30 samples) | at most 2 % | 1.638 |  |  |
+| reference_mismatch_supply (30 samples) | at most 0.5 % | 0.410 |  |  |
 | comparator_alone_delay_shift (pending) | at most 2.5 ns | 2.57 to 2.69 over the corners, 2.69 at ss_cold | | |
 | model_agreement (model against transistors at the engine's code) | at most 0.5 % | 0.0010 | 0.0059 | 0.0025 |
 | calibration (engine on the model, error from 1 MHz) | at most 0.5 % | 0.0665 | 0.0419 | 0.0990 |
@@ -154,8 +154,8 @@ delay-shift rows stand in `signoff/pending` after three recorded attempts each
 (doc/design_notes.rst). Every part of the specification is built. The delay shift is a
 budget for the supply rows, and those rows are met. Rows with less than 20% of the limit in
 hand are period_jitter at ss_cold (0.7%) and ff_hot (15%), split_temperature_drift at tt and
-ss_cold (4%), reference_mismatch_supply (10%), supply_sensitivity_code_ends (12 to 16%),
-temperature_drift_code_ends (12 to 17%), reference_mismatch_drift (18%) and
+ss_cold (4%), supply_sensitivity_code_ends (12 to 16%), temperature_drift_code_ends (12 to
+17%), reference_mismatch_supply (18%), reference_mismatch_drift (18%) and
 temperature_drift at ss_cold (19%). The jitter row takes the worst coarse code, which at
 ss_cold is coarse code 3, where the part runs at about 0.57 MHz with 873 ns half periods and
 is never trimmed. At the split corners the trim range ends 3.8% (code 0, ff_hot) and 4.2%
@@ -165,13 +165,13 @@ is never trimmed. At the split corners the trim range ends 3.8% (code 0, ff_hot)
 
 | Run | Wall clock | CPU |
 | --- | --- | --- |
-| `.ci/run` on 8 cores (9bd3aaf) | 14.9 minutes (rows 12.8, planted faults 1.4) | 99.9 minutes |
-| `taskset -c 0,1 bash .ci/run` (9bd3aaf) | 44.3 minutes (rows 41.3, planted faults 2.3) | 86.7 minutes |
+| `.ci/run` on 8 cores (0a2609a) | 13.0 minutes (rows 11.1, planted faults 1.3) | 87.4 minutes |
+| `taskset -c 0,1 bash .ci/run` (0a2609a) | 43.6 minutes (rows 40.6, planted faults 2.2) | 84.3 minutes |
 
 Both runs were made on a clean clone with an empty HOME on 2026-12-24 and gave the same
-figure in every row. The 8-core run had the machine to itself. The two-core run shared the
-machine with `make crossings` held to the other six cores. CPU time per bench of the
-sign-off, summed over its corners and samples, is taken from the two-core run as the span of
+figure in every row, and both had the machine to themselves. CPU time per bench of the
+sign-off, summed over its corners and samples, is taken from the two-core run of 9bd3aaf
+(44.3 minutes, the same benches, with `make crossings` held to the other six cores) as the span of
 the file times of each run folder. Those spans add up to 82.3 minutes, against 86.7 minutes
 of CPU for the whole run with its tests, netlists and planted faults.
 
@@ -193,7 +193,7 @@ doc/design_notes.rst. One row misses there and stands in `signoff/pending`, the 
 with slow devices at -40 C and high passives at 1.98 V (3.52 ns, the ss_cold case). With the
 trim law of 496 r the largest trim step at the crossings is 0.352%, the lowest loop phase
 margin 50.8 deg (fast devices at -40 C, low passives, 1.98 V) and the longest start-up
-2.87 us (`make crossings` on 9bd3aaf, 2026-12-24).
+2.87 us (`make crossings` on 9bd3aaf, whose circuit is the same, 2026-12-24).
 
 The comparator core measures 3987 um2 (signoff run of `signoff/hoiro_comparator.toml`, DRC
 and LVS clean, planted layout fault caught by LVS).
