@@ -179,7 +179,10 @@ capacitors, 1.62 V, -40 C) and ff_hot (ff devices, low resistors and capacitors,
 125 C). Every transistor bench simulates the comparator's extracted layout with its wiring
 capacitance. The other leaves are simulated as schematics with estimated wire loads, because
 they are not drawn yet. The trim rows run at the coarse code that the production procedure
-picks at each corner. Rows of the real-number model, the calibration engine and its routed
+picks at each corner. The drift and supply rows run at code 64 of coarse code 1, and their
+code-end rows at codes 0 and 127 of coarse code 1. At coarse code 0, which the procedure
+picks at ss_cold, the highest codes move more with the supply, and at code 127 the shift
+can exceed 0.5%. Rows of the real-number model, the calibration engine and its routed
 layout read "not measured" where the run did not hold those benches.
 
 .. include:: characteristics.rst
@@ -325,7 +328,7 @@ the gain stage, the clamp and the currents and two floorplans did not meet it. T
 figure, 2.88 ns at ss_cold, came with 1.5 times the tail and gain-stage current and was not
 kept. The gain stage is sized so that it trips near the balance of the first stage, which
 the drift and supply rows at the code ends need. The row is a budget for the supply rows,
-and those rows are met.
+and those rows are met at their fixed codes.
 
 The comparator_alone_delay_shift row applies the same limit to the comparator alone, biased
 from a bench mirror (``signoff/hoiro_comparator.toml``, extracted). It moves 2.57 to 2.69 ns

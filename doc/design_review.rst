@@ -601,3 +601,9 @@ them by hand.
      - Codes 0 and 127 are covered by their own rows, and the fullrange bench measures the
        part at the code its trim search picks.
      - drift_ends, supply_ends and fullrange benches
+   * - 65
+     - At ss_cold the procedure picks coarse code 0, where the highest codes move more with
+       the supply, and the shift at code 127 can exceed 0.5%.
+     - low
+     - The documents name the rows' fixed codes.
+     - supply and supply_ends benches

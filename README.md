@@ -94,6 +94,9 @@ Magic). The other leaves ran as schematics with estimated wire loads, and the in
 wiring of the top level is not drawn, so its loads in `spice/hoiro.spice` stay estimates.
 The jitter figure is an estimate from .noise runs. The trim rows run at the coarse code that
 the production procedure picks at each corner (1, 0 and 3 at tt, ss_cold and ff_hot).
+The drift and supply rows run at code 64 of coarse code 1, and their code-end rows at codes 0
+and 127 of coarse code 1. At coarse code 0, which the procedure picks at ss_cold, the highest
+codes move more with the supply, and at code 127 the shift can exceed 0.5%.
 
 The mismatch rows use the kit's mismatch models of every transistor, res_high_po and MIM
 capacitor. The kit gives res_generic_nd no mismatch term, so the mismatch and trim_mismatch
@@ -152,14 +155,14 @@ since).
 The stretch rows missed (drift 1.61% against 1%, jitter 0.99 ns against 0.3 ns). The two
 delay-shift rows stand in `signoff/pending` after three recorded attempts each
 (doc/design_notes.rst). Every part of the specification is built. The delay shift is a
-budget for the supply rows, and those rows are met. Rows with less than 20% of the limit in
-hand are period_jitter at ss_cold (0.7%) and ff_hot (15%), split_temperature_drift at tt and
-ss_cold (4%), supply_sensitivity_code_ends (12 to 16%), temperature_drift_code_ends (12 to
-17%), reference_mismatch_supply (18%), reference_mismatch_drift (18%) and
-temperature_drift at ss_cold (19%). The jitter row takes the worst coarse code, which at
-ss_cold is coarse code 3, where the part runs at about 0.57 MHz with 873 ns half periods and
-is never trimmed. At the split corners the trim range ends 3.8% (code 0, ff_hot) and 4.2%
-(code 127, ss_cold) beyond its marks.
+budget for the supply rows, and those rows are met at their fixed codes. Rows with less
+than 20% of the limit in hand are period_jitter at ss_cold (0.7%) and ff_hot (15%),
+split_temperature_drift at tt and ss_cold (4%), supply_sensitivity_code_ends (12 to 16%),
+temperature_drift_code_ends (12 to 17%), reference_mismatch_supply (18%),
+reference_mismatch_drift (18%) and temperature_drift at ss_cold (19%). The jitter row takes
+the worst coarse code, which at ss_cold is coarse code 3, where the part runs at about
+0.57 MHz with 873 ns half periods and is never trimmed. At the split corners the trim range
+ends 3.8% (code 0, ff_hot) and 4.2% (code 127, ss_cold) beyond its marks.
 
 ## Run time
 
